@@ -1,0 +1,241 @@
+# ----------------------------------------------------------------------
+# converter.tcl  whole converter on transistors, logic in Icarus
+# ----------------------------------------------------------------------
+
+set root [pwd]
+source [file join $root bench measure.tcl]
+
+proc setting {name {default {}}} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
+    if {$default eq {}} { error "converter: $name is not set" }
+    return $default
+}
+
+set header  [setting SIGNOFF_HEADER]
+set netlist [setting SIGNOFF_NETLIST]
+set folder  [setting SIGNOFF_DIR]
+set corner  [setting SIGNOFF_CORNER]
+set vdd     [setting SIGNOFF_VDD]
+set vrefp   [setting SIGNOFF_VREFP]
+set vrefn   [setting SIGNOFF_VREFN]
+set vcm     [setting SIGNOFF_VCM]
+set fclk    [setting SIGNOFF_FCLK]
+file mkdir $folder
+
+# ----------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------
+
+set period      [expr {1.0 / $fclk}]
+set lsb         [expr {($vrefp - $vrefn) * 2.0 / 256}]
+set ramp        0.5e-6
+set reset_low   [expr {$ramp + 2e-6}]
+set edge        200e-12
+
+# Code centres across full scale, ordered so that the coarse count k
+# changes at every conversion.
+set codes       {3 128 127 252 129 60 200 100}
+set overrange   [list [expr {-($vrefp - $vrefn) - 0.05}] [expr {($vrefp - $vrefn) + 0.05}]]
+
+set levels {}
+foreach code $codes { lappend levels [expr {-($vrefp - $vrefn) + ($code + 0.5) * $lsb}] }
+set levels [concat $levels $overrange]
+
+# CLK falls at (n + 0.5) period and rises at whole periods.
+proc clock_fall {n} { expr {($n + 0.5) * $::period} }
+set release_cycle [expr {int(ceil($reset_low / $period))}]
+set reset_release [expr {$release_cycle * $period + 0.25 * $period}]
+# RST_N rises a quarter period into CLK high, so F1 is the next fall.
+set conversion0   [expr {$release_cycle + 5}]
+set stop          [expr {[clock_fall [expr {$conversion0 + [llength $levels]}]] + 0.5 * $period + 5e-9}]
+
+set pwl_p "0 0 $ramp $vcm"
+set pwl_n "0 0 $ramp $vcm"
+set index 0
+foreach level $levels {
+    set start [expr {[clock_fall [expr {$conversion0 + $index - 1}]] + 10e-9}]
+    set p [expr {$vcm + $level / 2.0}]
+    set n [expr {$vcm - $level / 2.0}]
+    append pwl_p " $start [lindex [split $pwl_p] end] [expr {$start + 2e-9}] $p"
+    append pwl_n " $start [lindex [split $pwl_n] end] [expr {$start + 2e-9}] $n"
+    incr index
+}
+
+# ----------------------------------------------------------------------
+# Logic for d_cosim, built from source in the run folder
+# ----------------------------------------------------------------------
+
+set vvp [file join $folder astep_logic_cosim.vvp]
+if {[catch {exec iverilog -g2012 -o $vvp \
+        [file join $root rtl astep_logic.sv] \
+        [file join $root bench astep_logic_cosim.sv] 2>@1} message]} {
+    error "converter: iverilog failed: $message"
+}
+
+# ----------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------
+
+set probes {clk rst_n cal_done valid d0 d1 d2 d3 d4 d5 d6 d7
+            xdut.t0 xdut.t1 xdut.t2 xdut.t3 xdut.t4
+            xdut.xcore.resp xdut.xcore.resn xdut.xcore.fp8 xdut.xcore.fn8
+            i(vsupply) i(vsrcp) i(vsrcn) i(vsrcm) vdd_pin}
+set data [file join $folder converter.dat]
+
+set deck [open [file join $folder converter.sp] w]
+puts $deck "astep converter at $corner"
+puts $deck ".include $header"
+puts $deck ".include $netlist"
+foreach level {astep_residue astep_flash_coarse astep_flash_fine astep_logic_cosim astep_core astep} {
+    puts $deck ".include [file join $root spice $level.spice]"
+}
+puts $deck "
+* supply and bench reference, ramped together
+vsupply  vdd_src 0 pwl(0 0 $ramp $vdd)
+rsupply  vdd_src vdd_pin 0.5
+cdecap   vdd_pin 0 1n
+vsrcp    refp_src 0 pwl(0 0 $ramp $vrefp)
+rrefp    refp_src vrefp 10
+crefp    vrefp 0 100p
+vsrcn    refn_src 0 pwl(0 0 $ramp $vrefn)
+rrefn    refn_src vrefn 10
+crefn    vrefn 0 100p
+vsrcm    cm_src 0 pwl(0 0 $ramp $vcm)
+rcm      cm_src vcm 10
+ccm      vcm 0 100p
+
+* clock, reset and input through their source impedance
+vclk     clk_src 0 pulse(0 $vdd 0 $edge $edge [expr {0.5 * $period - $edge}] $period)
+rclk     clk_src clk 50
+vrst     rst_src 0 pwl(0 0 $reset_release 0 [expr {$reset_release + $edge}] $vdd)
+rrst     rst_src rst_n 50
+vinp     inp_src 0 pwl($pwl_p)
+rinp     inp_src vinp 200
+vinn     inn_src 0 pwl($pwl_n)
+rinn     inn_src vinn 200
+
+xdut vdd_pin 0 vinp vinn vrefp vrefn vcm clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 valid cal_done astep
+
+.options method=trap xtrtol=7
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save [join $probes { }]
+tran 0.2n $stop 0 1n
+wrdata $data [join $probes { }]
+quit 0
+.endc
+.end"
+close $deck
+
+# ----------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------
+
+set log [file join $folder converter.log]
+cd $folder
+set status [catch {exec ngspice -b converter.sp > $log 2>@1} message]
+cd $root
+if {$status} { error "converter: ngspice failed, see $log: $message" }
+
+# ----------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------
+
+set table  [measure::read_table $data]
+set times  [dict get $table _time]
+set low    [expr {0.3 * $vdd}]
+set high   [expr {0.7 * $vdd}]
+set falls  [measure::edges $times [measure::column $table clk] $low $high fall]
+set release [lindex [measure::edges $times [measure::column $table rst_n] $low $high rise] 0]
+set done   [measure::edges $times [measure::column $table cal_done] $low $high rise]
+if {$release eq {}} { error "converter: RST_N never rose" }
+if {[llength $done] == 0} { error "converter: CAL_DONE never rose" }
+set done [lindex $done 0]
+set cal_conversions [measure::count_between $falls $release $done]
+
+set after_release {}
+foreach f $falls { if {$f > $release} { lappend after_release $f } }
+set bits {d0 d1 d2 d3 d4 d5 d6 d7}
+set trim_bits {xdut.t0 xdut.t1 xdut.t2 xdut.t3 xdut.t4}
+
+# Level i is sampled at F(6 + i); its code is formed at F(7 + i) and read
+# half a period later.
+set errors {}
+set results {}
+set index 0
+foreach level $levels {
+    set read [expr {[lindex $after_release [expr {6 + $index}]] + 0.5 * $period}]
+    set code [measure::word_at $table $bits $read $vdd]
+    set valid [measure::word_at $table valid $read $vdd]
+    set ideal [expr {$level / $lsb + 128 - 0.5}]
+    lappend results [list $level $ideal $code $valid]
+    if {$index < [llength $codes]} {
+        if {!$valid} { error "converter: VALID low at level $index" }
+        lappend errors [expr {$code - [lindex $codes $index]}]
+    }
+    incr index
+}
+set worst [expr {abs([measure::worst_abs $errors])}]
+
+# Search steps against the analog comparison made in the same run: the
+# residue and the threshold-24 taps just before each fine decision, and
+# the trial bit as the logic kept it after the decision.
+set wrong 0
+set steps {}
+set residue_p [measure::column $table xdut.xcore.resp]
+set residue_n [measure::column $table xdut.xcore.resn]
+set tap_p [measure::column $table xdut.xcore.fp8]
+set tap_n [measure::column $table xdut.xcore.fn8]
+for {set step 1} {$step <= 5} {incr step} {
+    set decide [expr {[lindex $after_release [expr {$step - 1}]] + 0.5 * $period - 0.5e-9}]
+    set residue [expr {[measure::value_at $times $residue_p $decide] - [measure::value_at $times $residue_n $decide]}]
+    set threshold [expr {[measure::value_at $times $tap_p $decide] - [measure::value_at $times $tap_n $decide]}]
+    set after [expr {[lindex $after_release $step] + 0.5 * $period}]
+    set trim [measure::word_at $table $trim_bits $after $vdd]
+    set kept [expr {($trim >> (5 - $step)) & 1}]
+    set margin [expr {$residue - $threshold}]
+    if {abs($margin) > 3e-3 && $kept != ($margin > 0)} { incr wrong }
+    lappend steps [list $step $residue $threshold $kept $trim]
+}
+set trim_final [measure::word_at $table $trim_bits [lindex $times end] $vdd]
+
+# Power over the eight levels, whole periods after calibration.
+set start [lindex $after_release 6]
+set finish [lindex $after_release 14]
+set supply [measure::column $table i(vsupply)]
+set pin [measure::column $table vdd_pin]
+set power 0.0
+set current [measure::mean $times $supply $start $finish]
+set power [expr {$power - $current * $vdd}]
+foreach {name volts} [list i(vsrcp) $vrefp i(vsrcn) $vrefn i(vsrcm) $vcm] {
+    set power [expr {$power - [measure::mean $times [measure::column $table $name] $start $finish] * $volts}]
+}
+
+# ----------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------
+
+set summary [open [file join $folder summary.txt] w]
+puts $summary "corner $corner"
+puts $summary [format "%-10s %-9s %-8s %-5s" level_v ideal code valid]
+foreach result $results {
+    lassign $result level ideal code valid
+    puts $summary [format "%-+10.5f %-9.2f %-8d %-5d" $level $ideal $code $valid]
+}
+puts $summary [format "%-5s %-10s %-10s %-5s %-5s" step residue threshold kept trim]
+foreach s $steps {
+    lassign $s step residue threshold kept trim
+    puts $summary [format "%-5d %-+10.5f %-+10.5f %-5d %-5d" $step $residue $threshold $kept $trim]
+}
+puts $summary "trim $trim_final  cal_conversions $cal_conversions  power_mw [format %.3f [expr {$power * 1e3}]]"
+close $summary
+
+puts "dc_error_lsb = $worst"
+puts "cal_conversions = $cal_conversions"
+puts "power_mw = [format %.4f [expr {$power * 1e3}]]"
+puts "cal_wrong_steps = $wrong"
+puts "trim_code = $trim_final"
+puts "code_below_fs = [lindex $results end-1 2]"
+puts "code_above_fs = [lindex $results end 2]"

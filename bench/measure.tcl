@@ -1,0 +1,173 @@
+# ----------------------------------------------------------------------
+# measure.tcl  waveform measurements for the command benches
+# ----------------------------------------------------------------------
+
+namespace eval measure {}
+
+# ----------------------------------------------------------------------
+# Table from ngspice wrdata (wr_singlescale, wr_vecnames)
+# ----------------------------------------------------------------------
+
+proc measure::read_table {path} {
+    if {![file exists $path]} { error "measure: no file $path" }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines [split [string trim $text] "\n"]
+    if {[llength $lines] < 3} { error "measure: $path holds fewer than two rows" }
+
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set count [llength $names]
+    if {$count < 2} { error "measure: $path has no header of names" }
+    foreach name $names {
+        if {[string is double -strict $name]} { error "measure: $path has no header of names" }
+    }
+    set columns [lrepeat $count {}]
+
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $count} {
+            error "measure: $path row $row has [llength $fields] fields, not $count"
+        }
+        for {set i 0} {$i < $count} {incr i} {
+            set value [lindex $fields $i]
+            if {![string is double -strict $value]} {
+                error "measure: $path row $row field [expr {$i + 1}] is not a number: $value"
+            }
+            lset columns $i [concat [lindex $columns $i] [list $value]]
+        }
+    }
+
+    set table [dict create]
+    foreach name $names column $columns { dict set table [string tolower $name] $column }
+    set time [lindex $columns 0]
+    set last -Inf
+    foreach t $time {
+        if {$t < $last} { error "measure: $path time runs backwards at $t" }
+        set last $t
+    }
+    dict set table _time $time
+    return $table
+}
+
+proc measure::column {table name} {
+    set key [string tolower $name]
+    if {![dict exists $table $key]} { error "measure: no column $name" }
+    return [dict get $table $key]
+}
+
+# ----------------------------------------------------------------------
+# Edges with hysteresis, interpolated at the mid level
+# ----------------------------------------------------------------------
+
+proc measure::edges {times values low high direction} {
+    if {$direction ni {rise fall}} { error "measure: direction must be rise or fall" }
+    if {$low >= $high} { error "measure: low level must lie below high level" }
+    set middle [expr {($low + $high) / 2.0}]
+    set result {}
+    set state unknown
+    set previous_time {}
+    set previous_value {}
+    set armed {}
+    foreach t $times v $values {
+        if {$previous_value ne {}} {
+            if {($previous_value - $middle) * ($v - $middle) <= 0 && $previous_value != $v} {
+                set armed [expr {$previous_time + ($middle - $previous_value) * ($t - $previous_time) / ($v - $previous_value)}]
+            }
+        }
+        if {$v >= $high && $state ne "high"} {
+            if {$state eq "low" && $direction eq "rise"} { lappend result $armed }
+            set state high
+        } elseif {$v <= $low && $state ne "low"} {
+            if {$state eq "high" && $direction eq "fall"} { lappend result $armed }
+            set state low
+        }
+        set previous_time $t
+        set previous_value $v
+    }
+    return $result
+}
+
+proc measure::value_at {times values t} {
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$t < $first || $t > $last} { error "measure: time $t lies outside $first to $last" }
+    set index [lsearch -bisect -real $times $t]
+    if {$index < 0} { set index 0 }
+    if {$index >= [llength $times] - 1} { return [lindex $values end] }
+    set t0 [lindex $times $index]
+    set t1 [lindex $times $index+1]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values $index+1]
+    if {$t1 == $t0} { return $v1 }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# ----------------------------------------------------------------------
+# Digital words and counts
+# ----------------------------------------------------------------------
+
+# Bits are listed LSB first. A bit between 30 % and 70 % of the swing is
+# undecided and fails the read rather than rounding.
+proc measure::word_at {table bits t swing} {
+    set times [dict get $table _time]
+    set word 0
+    set weight 1
+    foreach bit $bits {
+        set v [value_at $times [column $table $bit] $t]
+        if {$v >= 0.7 * $swing} {
+            incr word $weight
+        } elseif {$v > 0.3 * $swing} {
+            error "measure: $bit is undecided ($v V) at $t s"
+        }
+        set weight [expr {$weight * 2}]
+    }
+    return $word
+}
+
+proc measure::count_between {edges start stop} {
+    set count 0
+    foreach e $edges {
+        if {$e > $start && $e <= $stop} { incr count }
+    }
+    return $count
+}
+
+proc measure::first_after {edges start} {
+    foreach e $edges {
+        if {$e > $start} { return $e }
+    }
+    error "measure: no edge after $start s"
+}
+
+# ----------------------------------------------------------------------
+# Averages and worst cases
+# ----------------------------------------------------------------------
+
+proc measure::mean {times values start stop} {
+    if {$stop <= $start} { error "measure: empty window $start to $stop" }
+    set sum 0.0
+    set previous_time $start
+    set previous_value [value_at $times $values $start]
+    foreach t $times v $values {
+        if {$t <= $start} { continue }
+        if {$t >= $stop} { break }
+        set sum [expr {$sum + 0.5 * ($v + $previous_value) * ($t - $previous_time)}]
+        set previous_time $t
+        set previous_value $v
+    }
+    set v [value_at $times $values $stop]
+    set sum [expr {$sum + 0.5 * ($v + $previous_value) * ($stop - $previous_time)}]
+    return [expr {$sum / ($stop - $start)}]
+}
+
+proc measure::worst_abs {values} {
+    if {[llength $values] == 0} { error "measure: no values to judge" }
+    set worst [lindex $values 0]
+    foreach v $values {
+        if {abs($v) > abs($worst)} { set worst $v }
+    }
+    return $worst
+}

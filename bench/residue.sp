@@ -1,0 +1,139 @@
+residue stage settling, switch resistance, gain and calibration residue
+* ----------------------------------------------------------------------
+* residue.sp  residue stage with fine-flash load, full-scale step
+* ----------------------------------------------------------------------
+.include spice/astep_residue.spice
+
+* ---- supplies and references -----------------------------------------
+* Each reference enters through 10 ohm onto 1 nF of decoupling at the pin.
+VDD      vdd      0        {vdd}
+VREFP    refp     0        {vrefp}
+RREFP    refp     vrefp    10
+CREFP    vrefp    0        1n
+VREFN    refn     0        {vrefn}
+RREFN    refn     vrefn    10
+CREFN    vrefn    0        1n
+VCM      cm       0        {vcm}
+RCM      cm       vcm      10
+CCM      vcm      0        1n
+VFLASH   flash    0        0.5
+
+* ---- phases ----------------------------------------------------------
+* Clock rises every 200 ns. P1A 3 ns to 100 ns, P1 3 ns to 100.5 ns,
+* P2 103 ns to 201.5 ns. Edges 200 ps, 200 ohm drivers.
+VP1A     p1a_s    0        pulse(0 {vdd} 2.9n 0.2n 0.2n 96.9n 200n)
+VP1AB    p1ab_s   0        pulse({vdd} 0 2.9n 0.2n 0.2n 96.9n 200n)
+VP1      p1_s     0        pulse(0 {vdd} 2.9n 0.2n 0.2n 97.4n 200n)
+VP1B     p1b_s    0        pulse({vdd} 0 2.9n 0.2n 0.2n 97.4n 200n)
+VP2      p2_s     0        pulse(0 {vdd} 102.9n 0.2n 0.2n 98.4n 200n)
+VP2B     p2b_s    0        pulse({vdd} 0 102.9n 0.2n 0.2n 98.4n 200n)
+RP1A     p1a_s    p1a      200
+RP1AB    p1ab_s   p1ab     200
+RP1      p1_s     p1       200
+RP1B     p1b_s    p1b      200
+RP2      p2_s     p2       200
+RP2B     p2b_s    p2b      200
+
+* ---- conversions -----------------------------------------------------
+* 0: warm-up, 100 mV in, k = 8, r = 0.4 V
+* 1: 150 mV in, k = 8, r = 0.8 V, the settling step from auto-zero
+* 2: 100 mV in, k = 8, r = 0.4 V, second point of the gain
+* 3: CAL = CALS = 1, ideal r = 0.4 V
+VINP     inp_s    0        pwl(0 {vcm+0.05} 150n {vcm+0.05} 151n {vcm+0.075} 350n {vcm+0.075} 351n {vcm+0.05})
+VINN     inn_s    0        pwl(0 {vcm-0.05} 150n {vcm-0.05} 151n {vcm-0.075} 350n {vcm-0.075} 351n {vcm-0.05})
+RINP     inp_s    inp      100
+RINN     inn_s    inn      100
+VCAL     cal_s    0        pwl(0 0 601n 0 601.2n {vdd})
+VCALS    cals_s   0        pwl(0 0 700.5n 0 700.7n {vdd})
+RCAL     cal_s    cal      200
+RCALS    cals_s   cals     200
+VHIGH    high     0        {vdd}
+VLOW     low      0        0
+
+* ---- residue stage and bias ------------------------------------------
+XBIAS    vdd 0 nb pb astep_bias
+XDUT     vdd 0 inp inn vrefp vrefn vcm vcm p1 p1b p1a p1ab p2 p2b cal cals
++        high high high high high high high high low low low low low low low
++        nb pb outp outn astep_residue
+
+* ---- fine-flash load: 31 comparator inputs and 100 fF of wire ---------
+XLOADP   flash    outp     flash    0        sky130_fd_pr__nfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=31
+XLOADN   flash    outn     flash    0        sky130_fd_pr__nfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=31
+CWIREP   outp     0        100f
+CWIREN   outn     0        100f
+
+* ---- input switch replica at the input level ramp ---------------------
+* Same bootstrap, unit gate and gate load as one side of the array. 10 uA
+* is drawn through the unit gate while the level ramps from 0.5 V to 1.3 V.
+VRIN     rin_s    0        pwl(0 0.5 100n 0.5 700n 1.3)
+RRIN     rin_s    rin      100
+VRPH     rph_s    0        pwl(0 0 5n 0 5.2n {vdd})
+RRPH     rph_s    rph      200
+XBREP    vdd 0 rin rph rgate astep_bootstrap
+XMUNIT   rin      rgate    rplate   0        sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMREST   rin      rgate    rrest    0        sky130_fd_pr__nfet_01v8 W=30 L=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+CPLATE   rplate   0        36f
+CREST    rrest    0        0.54p
+ITEST    rplate   0        10u
+
+* CMX and the CMFB capacitors have no DC path. The operating point starts
+* the outputs, top plates and Cr tops at VCM and CMX near NB, which is
+* close to the steady charge, because the SC loop needs ten cycles to settle.
+.ic v(outp)={vcm} v(outn)={vcm} v(xdut.topp)={vcm} v(xdut.topn)={vcm}
++   v(xdut.rtopp)={vcm} v(xdut.rtopn)={vcm} v(xdut.cmx)=0.7 v(xdut.rbotp)=0.7 v(xdut.rbotn)=0.7
+
+.control
+set num_threads=1
+save outp outn inp inn vdd rin rplate i(vdd)
+tran 0.1n 802n
+let r = v(outp) - v(outn)
+
+* settling of conversion 1, P2 from 303 ns to 401.5 ns
+meas tran rfinal find r at=401n
+let err = abs(r - rfinal)
+meas tran tlast when err=1.6m fall=last from=303n to=401n
+let settle_ns = (tlast - 303n) * 1e9
+echo "settle_ns = $&settle_ns"
+
+* gain from conversions 1 and 2 at the same code
+meas tran rsecond find r at=601n
+let gain = (rfinal - rsecond) / 0.05
+echo "gain = $&gain"
+let gain_error_pct = (gain / 8 - 1) * 100
+echo "gain_error_pct = $&gain_error_pct"
+
+meas tran rcal find r at=801n
+let cal_residue_v = rcal
+echo "cal_residue_v = $&cal_residue_v"
+
+meas tran vcm_out find v(outp) at=401n
+meas tran vcm_outn find v(outn) at=401n
+let out_cm_v = (vcm_out + vcm_outn) / 2
+echo "out_cm_v = $&out_cm_v"
+
+* unit input switch resistance, 10 uA through it
+let diff = v(rin) - v(rplate)
+meas tran d05 find diff at=95n
+meas tran d07 find diff at=250n
+meas tran d09 find diff at=400n
+meas tran d11 find diff at=550n
+meas tran d13 find diff at=700n
+let rsw_0p5_ohm = d05 / 10u
+let rsw_0p7_ohm = d07 / 10u
+let rsw_0p9_ohm = d09 / 10u
+let rsw_1p1_ohm = d11 / 10u
+let rsw_1p3_ohm = d13 / 10u
+meas tran dmax max diff from=95n to=700n
+let rsw_max_ohm = dmax / 10u
+echo "rsw_0p5_ohm = $&rsw_0p5_ohm"
+echo "rsw_0p7_ohm = $&rsw_0p7_ohm"
+echo "rsw_0p9_ohm = $&rsw_0p9_ohm"
+echo "rsw_1p1_ohm = $&rsw_1p1_ohm"
+echo "rsw_1p3_ohm = $&rsw_1p3_ohm"
+echo "rsw_max_ohm = $&rsw_max_ohm"
+
+meas tran ivdd avg i(vdd) from=201.5n to=401.5n
+let power_mw = -ivdd * v(vdd)[0] * 1e3
+echo "supply_mw = $&power_mw"
+.endc
+.end

@@ -1,0 +1,175 @@
+residue stage loop gains in the amplify and sample phases
+* ----------------------------------------------------------------------
+* stability.sp  DM and CM loop gain of the residue stage, both phases
+* ----------------------------------------------------------------------
+.include spice/astep_residue.spice
+
+* ---- supplies and references -----------------------------------------
+VDD      vdd      0        {vdd}
+VREFP    refp     0        {vrefp}
+RREFP    refp     vrefp    10
+CREFP    vrefp    0        1n
+VREFN    refn     0        {vrefn}
+RREFN    refn     vrefn    10
+CREFN    vrefn    0        1n
+VCM      cm       0        {vcm}
+RCM      cm       vcm      10
+CCM      vcm      0        1n
+VFLASH   flash    0        0.5
+VINP     inp_s    0        {vcm}
+VINN     inn_s    0        {vcm}
+RINP     inp_s    inp      100
+RINN     inn_s    inn      100
+
+* ---- static phases, set per run --------------------------------------
+VP1A     p1a      0        0
+VP1AB    p1ab     0        {vdd}
+VP1      p1       0        0
+VP1B     p1b      0        {vdd}
+VP2      p2       0        {vdd}
+VP2B     p2b      0        0
+VHIGH    high     0        {vdd}
+VLOW     low      0        0
+
+XBIAS    vdd 0 nb pb astep_bias
+XDUT     vdd 0 inp inn vrefp vrefn vcm vcm p1 p1b p1a p1ab p2 p2b low low
++        high high high high high high high high low low low low low low low
++        nb pb outp outn astep_residue
+XLOADP   flash    outp     flash    0        sky130_fd_pr__nfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=31
+XLOADN   flash    outn     flash    0        sky130_fd_pr__nfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=31
+CWIREP   outp     0        100f
+CWIREN   outn     0        100f
+
+* ---- operating point helpers -----------------------------------------
+* A bootstrap holds charge and has no DC solution, so its gate is set to the
+* level it reaches in transient, 0.9 VDD above its input (residue bench).
+* The top plates and CMX float at DC in the amplify phase. 1 GH paths give
+* them their operating point and are open above 10 kHz.
+VGAZ     xdut.gateaz  0    0
+VGCM     xdut.gatecm  0    {vcm+0.9*vdd}
+VGINP    xdut.gateinp 0    0
+VGINN    xdut.gateinn 0    0
+LDCP     xdut.topp    outp 1e9
+LDCN     xdut.topn    outn 1e9
+ECMFIX   cmfix    0        value={v(nb) + 5*(v(outp)+v(outn)-2*vcm)}
+LDCCM    xdut.cmx     cmfix 1e9
+
+* ---- test currents, one enabled per run ------------------------------
+ITOPP    0        xdut.topp  dc 0 ac 0
+ITOPN    xdut.topn  0        dc 0 ac 0
+IOUTP    0        outp     dc 0 ac 0
+IOUTN    outn     0        dc 0 ac 0
+IOUTCP   0        outp     dc 0 ac 0
+IOUTCN   0        outn     dc 0 ac 0
+ICMX     0        xdut.cmx dc 0 ac 0
+
+.control
+set num_threads=1
+op
+let vddv = v(vdd)
+let gon = v(vcm) + 0.9 * v(vdd)
+set vddset = "$&vddv"
+set gonset = "$&gon"
+foreach phase 2 1
+  if $phase = 1
+    alter vp2 dc = 0
+    alter vp2b dc = $vddset
+    alter vp1 dc = $vddset
+    alter vp1b dc = 0
+    alter vp1a dc = $vddset
+    alter vp1ab dc = 0
+    alter vgaz dc = $gonset
+    alter vgcm dc = 0
+    alter vginp dc = $gonset
+    alter vginn dc = $gonset
+  end
+
+* The top plate is both the OTA input and the far end of the feedback
+* element, so the loop cannot be cut there. Two test currents, one on the
+* tops and one on the outputs, give the full two-port between the tops and
+* the outputs, and the loop gain is the return ratio of its forward part:
+*   T = Gm Yf / (Yo Yt + Yf (Yo + Yt))
+  alter itopp acmag = 1
+  alter itopn acmag = 1
+  ac dec 40 10k 3g
+  let vt = v(xdut.topp) - v(xdut.topn)
+  let vo = v(outp) - v(outn)
+  alter itopp acmag = 0
+  alter itopn acmag = 0
+  set plota = $curplot
+  alter ioutp acmag = 1
+  alter ioutn acmag = 1
+  ac dec 40 10k 3g
+  alter ioutp acmag = 0
+  alter ioutn acmag = 0
+  let vt = v(xdut.topp) - v(xdut.topn)
+  let vo = v(outp) - v(outn)
+  set plotb = $curplot
+  let rho = vo / vt
+  let yf = 1 / (rho * {$plota}.vt - {$plota}.vo)
+  let yt = yf * (rho - 1)
+  let w = 1 / (vo * {$plota}.vt / {$plota}.vo - vt)
+  let gm = yf - w
+  let yo = w * {$plota}.vt / {$plota}.vo - yf
+  let loop = gm * yf / (yo * yt + yf * (yo + yt))
+  let loopdb = db(loop)
+  let loopphase = cph(loop) * 180 / pi
+  meas ac ugf when loopdb=0 fall=1
+  meas ac phu find loopphase at=ugf
+  meas ac dcdb find loopdb at=10k
+  let pm = 180 + phu
+  let ugfmhz = ugf / 1e6
+  set pm$phase = "$&pm"
+  set ugf$phase = "$&ugfmhz"
+  set dc$phase = "$&dcdb"
+
+* common mode: the same two-port between CMX and the output CM
+  alter icmx acmag = 1
+  ac dec 40 10k 3g
+  alter icmx acmag = 0
+  let vt = v(xdut.cmx)
+  let vo = (v(outp) + v(outn)) / 2
+  set plota = $curplot
+  alter ioutcp acmag = 1
+  alter ioutcn acmag = 1
+  ac dec 40 10k 3g
+  alter ioutcp acmag = 0
+  alter ioutcn acmag = 0
+* 1 A into each output is 2 A into the output CM node
+  let vt = v(xdut.cmx) / 2
+  let vo = (v(outp) + v(outn)) / 4
+  let rho = vo / vt
+  let yf = 1 / (rho * {$plota}.vt - {$plota}.vo)
+  let yt = yf * (rho - 1)
+  let w = 1 / (vo * {$plota}.vt / {$plota}.vo - vt)
+  let gm = yf - w
+  let yo = w * {$plota}.vt / {$plota}.vo - yf
+  let cmloop = gm * yf / (yo * yt + yf * (yo + yt))
+  let cmdb = db(cmloop)
+  let cmphase = cph(cmloop) * 180 / pi
+  meas ac ugfcm when cmdb=0 fall=1
+  meas ac phcm find cmphase at=ugfcm
+  let pmcm = 180 + phcm
+  let ugfcmmhz = ugfcm / 1e6
+  set pmcm$phase = "$&pmcm"
+  set ugfcm$phase = "$&ugfcmmhz"
+end
+
+* phase 2 is amplify, phase 1 is sample; the CM figure is the lower of both
+let cmworst = $pmcm1
+if $pmcm2 < $pmcm1
+  let cmworst = $pmcm2
+end
+echo "pm_amplify_deg = $pm2"
+echo "pm_sample_deg = $pm1"
+echo "pm_cm_deg = $&cmworst"
+echo "ugf_amplify_mhz = $ugf2"
+echo "ugf_sample_mhz = $ugf1"
+echo "pm_cm_amplify_deg = $pmcm2"
+echo "pm_cm_sample_deg = $pmcm1"
+echo "loop_dc_amplify_db = $dc2"
+echo "loop_dc_sample_db = $dc1"
+echo "ugf_cm_amplify_mhz = $ugfcm2"
+echo "ugf_cm_sample_mhz = $ugfcm1"
+.endc
+.end

@@ -1,0 +1,60 @@
+* ----------------------------------------------------------------------
+* astep_ota.spice  two-stage Miller OTA with CMFB input
+* ----------------------------------------------------------------------
+
+.subckt astep_ota VDD VSS INP INN OUTP OUTN CMFB NB PB COMP
+
+* ---- first stage: 160 uA tail --------------------------------------------
+XMT      TAIL     NB       VSS      VSS      sky130_fd_pr__nfet_01v8 W=64    L=0.5   ad=18.56   as=18.56   pd=128.58  ps=128.58  $ eight times the NB diode, VDS near 0.15 V
+XM1A     FIRSTN   INP      TAIL     VSS      sky130_fd_pr__nfet_01v8 W=80    L=0.3   ad=23.2    as=23.2    pd=160.58  ps=160.58  $ weak inversion, low VGS at 0.9 V
+XM1B     FIRSTP   INN      TAIL     VSS      sky130_fd_pr__nfet_01v8 W=80    L=0.3   ad=23.2    as=23.2    pd=160.58  ps=160.58  $ pair with XM1A
+XM3A     FIRSTN   SENSE    VDD      VDD      sky130_fd_pr__pfet_01v8 W=16    L=0.3   ad=4.64    as=4.64    pd=32.58   ps=32.58  $ 80 uA, mirrored by XM5A
+XM3B     FIRSTP   SENSE    VDD      VDD      sky130_fd_pr__pfet_01v8 W=16    L=0.3   ad=4.64    as=4.64    pd=32.58   ps=32.58  $ pair with XM3A
+
+* The bleeds keep the loads and XM5 conducting when the pair is cut off,
+* so outputs that start near VSS pull the inputs back up in unity gain.
+XMBA     FIRSTN   NB       VSS      VSS      sky130_fd_pr__nfet_01v8 W=1.6   L=0.5   ad=0.464   as=0.464   pd=3.78    ps=3.78  $ 4 uA bleed
+XMBB     FIRSTP   NB       VSS      VSS      sky130_fd_pr__nfet_01v8 W=1.6   L=0.5   ad=0.464   as=0.464   pd=3.78    ps=3.78  $ pair with XMBA
+
+* The loads take their gate from the midpoint of the first-stage outputs, so
+* the first stage has a defined common mode and XM5 copies its current.
+XRSA     FIRSTN   SENSE    VSS      sky130_fd_pr__res_high_po w=0.35 l=200  $ 200 k, above ro of the first stage
+XRSB     FIRSTP   SENSE    VSS      sky130_fd_pr__res_high_po w=0.35 l=200  $ pair with XRSA
+
+* ---- second stage: 250 uA a side --------------------------------------
+XM5A     OUTP     FIRSTN   VDD      VDD      sky130_fd_pr__pfet_01v8 W=50    L=0.3   ad=14.5    as=14.5    pd=100.58  ps=100.58  $ 3.1 times XM3A
+XM5B     OUTN     FIRSTP   VDD      VDD      sky130_fd_pr__pfet_01v8 W=50    L=0.3   ad=14.5    as=14.5    pd=100.58  ps=100.58  $ pair with XM5A
+XM6A     OUTP     CMFB     VSS      VSS      sky130_fd_pr__nfet_01v8 W=100   L=0.5   ad=29      as=29      pd=200.58  ps=200.58  $ NB density, CMFB rests near NB
+XM6B     OUTN     CMFB     VSS      VSS      sky130_fd_pr__nfet_01v8 W=100   L=0.5   ad=29      as=29      pd=200.58  ps=200.58  $ pair with XM6A
+
+* ---- Miller compensation ---------------------------------------------
+XRZA     FIRSTN   ZEROA    VSS      sky130_fd_pr__res_high_po w=1.41 l=3.5  $ about 1 k, zero past the second pole
+XCCA     ZEROA    OUTP     sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7  $ 0.5 pF, amplify-phase crossover
+XRZB     FIRSTP   ZEROB    VSS      sky130_fd_pr__res_high_po w=1.41 l=3.5  $ pair with XRZA
+XCCB     ZEROB    OUTN     sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7  $ pair with XCCA
+
+* ---- extra compensation in the sample phase ---------------------------
+* COMP is bootstrapped from VCM, and the outputs sit near VCM in the sample
+* phase, so the switches sit on the output side of the extra capacitors.
+XRXA     FIRSTN   EXTRAZA  VSS      sky130_fd_pr__res_high_po w=1.41 l=5  $ about 1.4 k, LHP zero near the crossover
+XCXA     EXTRAZA  EXTRAA   sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ 2 pF, unity-gain crossover down fivefold
+XMXA     OUTP     COMP     EXTRAA   VSS      sky130_fd_pr__nfet_01v8 W=4     L=0.15  ad=1.16    as=1.16    pd=8.58    ps=8.58  $ about 150 ohm
+XRXB     FIRSTP   EXTRAZB  VSS      sky130_fd_pr__res_high_po w=1.41 l=5  $ pair with XRXA
+XCXB     EXTRAZB  EXTRAB   sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ pair with XCXA
+XMXB     OUTN     COMP     EXTRAB   VSS      sky130_fd_pr__nfet_01v8 W=4     L=0.15  ad=1.16    as=1.16    pd=8.58    ps=8.58  $ pair with XMXA
+
+* PB is unused inside the OTA. It stays on the port list so that every
+* bias user has the same pins.
+
+CWTAIL   TAIL     VSS      5f  $ wire estimate
+CWFN     FIRSTN   VSS      10f  $ wire estimate
+CWFP     FIRSTP   VSS      10f  $ wire estimate
+CWSEN    SENSE    VSS      5f  $ wire estimate
+CWZA     ZEROA    VSS      3f  $ wire estimate
+CWZB     ZEROB    VSS      3f  $ wire estimate
+CWXZA    EXTRAZA  VSS      3f  $ wire estimate
+CWXZB    EXTRAZB  VSS      3f  $ wire estimate
+CWXA     EXTRAA   VSS      3f  $ wire estimate
+CWXB     EXTRAB   VSS      3f  $ wire estimate
+
+.ends astep_ota

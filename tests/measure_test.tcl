@@ -1,0 +1,94 @@
+# ----------------------------------------------------------------------
+# measure_test.tcl  known answers for the bench measurements
+# ----------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root bench measure.tcl]
+set cases [file join $root tests cases]
+
+set passed 0
+set failed 0
+
+proc check {name condition} {
+    global passed failed
+    if {[uplevel 1 [list expr $condition]]} {
+        incr passed
+    } else {
+        incr failed
+        puts "FAIL $name"
+    }
+}
+
+proc check_error {name script pattern} {
+    global passed failed
+    if {[catch {uplevel 1 $script} message]} {
+        if {[string match $pattern $message]} {
+            incr passed
+            return
+        }
+        puts "FAIL $name: wrong error: $message"
+    } else {
+        puts "FAIL $name: no error"
+    }
+    incr failed
+}
+
+proc near {a b tolerance} { expr {abs($a - $b) <= $tolerance} }
+
+# ----------------------------------------------------------------------
+# Known waveform
+# ----------------------------------------------------------------------
+
+set table [measure::read_table [file join $cases wave_known.dat]]
+set times [dict get $table _time]
+set clock [measure::column $table clk]
+
+set rises [measure::edges $times $clock 0.54 1.26 rise]
+set falls [measure::edges $times $clock 0.54 1.26 fall]
+check "two rising edges" {[llength $rises] == 2}
+check "rise at 1.5 ns" {[near [lindex $rises 0] 1.5e-9 1e-15]}
+check "rise at 5.5 ns" {[near [lindex $rises 1] 5.5e-9 1e-15]}
+check "fall at 3.5 ns" {[near [lindex $falls 0] 3.5e-9 1e-15]}
+check "fall at 7.5 ns" {[near [lindex $falls 1] 7.5e-9 1e-15]}
+
+check "count of both falls" {[measure::count_between $falls 1.5e-9 7.6e-9] == 2}
+check "count excludes the stop" {[measure::count_between $falls 3.4e-9 7.4e-9] == 1}
+check "count excludes the start" {[measure::count_between $falls 3.6e-9 7.6e-9] == 1}
+check "first fall after 4 ns" {[near [measure::first_after $falls 4e-9] 7.5e-9 1e-15]}
+check_error "no edge after end" {measure::first_after $falls 8e-9} "*no edge after*"
+
+check "word LSB first" {[measure::word_at $table {d0 d1 d2} 2.5e-9 1.8] == 5}
+check "word MSB first" {[measure::word_at $table {d2 d1 d0} 2.5e-9 1.8] == 5}
+check "word swapped bits" {[measure::word_at $table {d1 d0} 2.5e-9 1.8] == 2}
+check_error "undecided bit" {measure::word_at $table {d0 d3} 2.5e-9 1.8} "*undecided*"
+
+set ramp [measure::column $table ramp]
+check "interpolated value" {[near [measure::value_at $times $ramp 2.25e-9] 2.25 1e-12]}
+check "mean of whole ramp" {[near [measure::mean $times $ramp 0 10e-9] 5.0 1e-9]}
+check "mean of part" {[near [measure::mean $times $ramp 2.5e-9 4.5e-9] 3.5 1e-9]}
+check_error "value outside" {measure::value_at $times $ramp 11e-9} "*outside*"
+check_error "empty window" {measure::mean $times $ramp 4e-9 4e-9} "*empty window*"
+
+# ----------------------------------------------------------------------
+# Worst case in both orders
+# ----------------------------------------------------------------------
+
+check "worst negative last" {[measure::worst_abs {0.5 -0.25 -2}] == -2}
+check "worst negative first" {[measure::worst_abs {-2 -0.25 0.5}] == -2}
+check "worst positive" {[measure::worst_abs {1 -0.5 3 2}] == 3}
+check "worst positive reversed" {[measure::worst_abs {2 3 -0.5 1}] == 3}
+check_error "worst of nothing" {measure::worst_abs {}} "*no values*"
+
+# ----------------------------------------------------------------------
+# Missing and garbled input
+# ----------------------------------------------------------------------
+
+check_error "missing file" {measure::read_table [file join $cases no_such.dat]} "*no file*"
+check_error "garbled number" {measure::read_table [file join $cases wave_garbled.dat]} "*not a number*"
+check_error "ragged row" {measure::read_table [file join $cases wave_ragged.dat]} "*fields*"
+check_error "no header" {measure::read_table [file join $cases wave_noheader.dat]} "*no header*"
+check_error "time backwards" {measure::read_table [file join $cases wave_backwards.dat]} "*backwards*"
+check_error "missing column" {measure::column $table vout} "*no column*"
+
+puts "measure: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
