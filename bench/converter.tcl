@@ -116,13 +116,13 @@ rinn     inn_src vinn 200
 
 xdut vdd_pin 0 vinp vinn vrefp vrefn vcm clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 valid cal_done astep
 
-.options method=trap xtrtol=7
+.options method=trap xtrtol=7 klu bypass=1
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save [join $probes { }]
-tran 0.2n $stop 0 1n
+tran 0.2n $stop 0 4n
 wrdata $data [join $probes { }]
 quit 0
 .endc
@@ -134,10 +134,21 @@ close $deck
 # ----------------------------------------------------------------------
 
 set log [file join $folder converter.log]
+set usage [file join $folder cpu.txt]
+file delete $usage
 cd $folder
-set status [catch {exec ngspice -b converter.sp > $log 2>@1} message]
+set status [catch {exec /usr/bin/time -f "%U %S" -o cpu.txt ngspice -b converter.sp > $log 2>@1} message]
 cd $root
 if {$status} { error "converter: ngspice failed, see $log: $message" }
+
+# ngspice user plus system time, for the run-time budget
+set handle [open $usage]
+set seconds [lindex [split [string trim [read $handle]] \n] end]
+close $handle
+if {![regexp {^([0-9.]+) ([0-9.]+)$} $seconds -> user system]} {
+    error "converter: unparsed CPU time '$seconds' in $usage"
+}
+set cpu_minutes [expr {($user + $system) / 60.0}]
 
 # ----------------------------------------------------------------------
 # Measurements
@@ -229,7 +240,7 @@ foreach s $steps {
     lassign $s step residue threshold kept trim
     puts $summary [format "%-5d %-+10.5f %-+10.5f %-5d %-5d" $step $residue $threshold $kept $trim]
 }
-puts $summary "trim $trim_final  cal_conversions $cal_conversions  power_mw [format %.3f [expr {$power * 1e3}]]"
+puts $summary "trim $trim_final  cal_conversions $cal_conversions  power_mw [format %.3f [expr {$power * 1e3}]]  cpu_minutes [format %.2f $cpu_minutes]"
 close $summary
 
 puts "dc_error_lsb = $worst"
@@ -239,3 +250,4 @@ puts "cal_wrong_steps = $wrong"
 puts "trim_code = $trim_final"
 puts "code_below_fs = [lindex $results end-1 2]"
 puts "code_above_fs = [lindex $results end 2]"
+puts "cpu_minutes = [format %.2f $cpu_minutes]"

@@ -1,7 +1,19 @@
 # Converter run over its CPU budget
 
-**Seen.** The first whole-converter run at tt was stopped after 30 minutes, against a budget of 16 minutes a corner.
+**Seen.** The first whole-converter run at tt was stopped after 30 minutes, against a budget of 16 minutes a corner. After the first fix, tt took about 7.5 minutes, but ff_cold ran past the sign-off time-out of 30 minutes and gave no figures.
 
-**Cause.** Without a maximum step ngspice took the print step of 0.2 ns as its largest step, and with XSPICE devices present it lowers its truncation tolerance to 1, so it took about 4,000 points a microsecond. Expanding the kit's mismatch parameters for about 1,800 devices took another 40 s to 80 s.
+**Cause.** Without a maximum step ngspice took the print step of 0.2 ns as its largest step, and with XSPICE devices present it lowers its truncation tolerance to 1, so it took about 4,000 points a microsecond. Expanding the kit's mismatch parameters for about 1,800 devices took another 40 s to 80 s. At −40 °C each timepoint needs about 1.6 times the Newton iterations of 27 °C (ff, first 1.2 us: 10,287 against 6,527 iterations over about 1,300 points, 18 % of timepoints rejected), and device evaluation, not the matrix, takes most of the time.
 
-**Fix.** The bench gives the transient a 1 ns maximum step, uses trapezoidal integration and sets xtrtol = 7, which returns the XSPICE devices to the usual tolerance. The reset after the supply ramp is the datasheet's minimum of 2 us. A run at tt now takes about 7.5 minutes of CPU.
+**Fix.** The bench uses trapezoidal integration and sets xtrtol = 7, which returns the XSPICE devices to the usual tolerance. It then uses the KLU solver with device bypass and a 4 ns maximum step; the step control still cuts the step at every clock edge. The reset after the supply ramp is the datasheet's minimum of 2 us. The bench prints ngspice's CPU time as cpu_minutes.
+
+The runs that set these figures, each the whole converter bench at one corner on one core, some side by side with other ngspice runs:
+
+| Settings | tt | ff_cold |
+|---|---|---|
+| sparse solver, 1 ns maximum step | about 7.5 min | over 30 min, stopped |
+| KLU, bypass, 1 ns maximum step | 12.1 min | 18.3 min |
+| KLU, bypass, 4 ns maximum step | 8.8 min | 16.3 min |
+
+Tried and not kept: Gear integration (slower than trapezoidal), a shunt conductance on every node (no gain), and 25 or 50 Newton iterations a timepoint in place of 10 (266 s and 284 s against 274 s for the first 1.2 us at ff_cold, three runs side by side).
+
+The 4 ns step moved the residue at the search decisions by up to 3.4 mV at tt, with the same search path and codes. The residue also drifts by 2 mV to 4 mV from step to step within one run, which is the reset settling still open in the design review.
