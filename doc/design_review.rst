@@ -99,9 +99,13 @@ figure not met, which stands in signoff/pending.
    * - DR9
      - Converter and model runs alone took most of the 240 CPU-minutes.
      - costs the CI aim
-     - One ngspice session a die for the model, at most 1.5 minutes.
-     - Covered: the README records the CPU time of each bench and the CI
-       wall time.
+     - The converter bench uses KLU, device bypass and a 4 ns maximum
+       step. To come: one ngspice session a die for the model, at most
+       1.5 minutes.
+     - Covered: the converter bench prints ngspice's CPU time. In the CI
+       run of 2026-12-24 the longest corner, ff_cold, took 9.96 minutes
+       against 16, and the whole CI 614 s on 8 cores against 30 minutes;
+       the README records each bench.
    * - DR10
      - The trim term is one-sided and the DAC-unit term is 0.038 LSB, not
        0.02 LSB.

@@ -46,3 +46,69 @@ The ports of the top level are given below.
 | D[7:0] | output | offset binary, 0 at −0.8 V |
 | VALID | output | high while D holds a calibrated conversion |
 | CAL_DONE | output | high once calibration has finished, at the sixth falling CLK edge after RST_N rises |
+
+## 2. Results
+
+The figures below are the worst over the corners each row is judged at, from the CI run of 2026-12-24 (`make check` in a clean clone, commit "Converter bench: KLU, device bypass and 4 ns maximum step"). All are on the schematic with estimated wire loads; nothing is drawn or extracted yet.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| dc_levels_tt, code error at 8 levels | at most 0.5 LSB | 0 LSB | tt | met |
+| dc_levels, code error at 8 levels | at most 1 LSB | 0 LSB | tt, ss_cold, ss_hot, ff_cold | met |
+| cal_conversions | at most 6 | 6 | every corner | met |
+| power at 5 MS/s | at most 7 mW | 3.37 mW | tt | met |
+| noise, input-referred | at most 1 mV | 0.51 mV | ff_cold | met |
+| fine_offset, mean and 3 sigma | within ±12 mV | 19.4 mV | ss_hot, 30 samples | missed, listed |
+| settle to 0.2 % | at most 70 ns | 33.4 ns | ss_cold | met |
+| stability_amplify | at least 60 deg | 91.8 deg | ss_hot | met |
+| stability_sample | at least 45 deg | 68.1 deg | ff_cold | met |
+| stability_cm | at least 45 deg | 83.9 deg | ff_cold | met |
+| startup, bias within 5 % after VDD reaches 1.71 V | at most 2 us | 0 us | every corner | met |
+| logic_reset, outputs unknown after reset | 0 | 0 | Icarus | met |
+| cal_search, wrong search decisions | 0 | 4 | tt, ss_cold, ss_hot | missed, listed |
+| model_agreement, dnl, sndr, logic_bench, flow rows | | | | not built, listed |
+
+The bias reaches 5 % of its final current before the supply crosses 1.71 V, so the startup figure is 0. The same run gave these codes and trim results from the converter bench:
+
+| Corner | Code at −0.85 V | Code at +0.85 V | Final TRIM | Power |
+|---|---|---|---|---|
+| tt | 0 | 255 | 0 | 3.37 mW |
+| ss_cold | 0 | 255 | 0 | 2.30 mW |
+| ss_hot | 0 | 255 | 0 | 3.17 mW |
+| ff_cold | 0 | 255 | 8 | 3.51 mW |
+
+TRIM ends at 0 at three corners because the search decisions are moved by the residue common mode; cal_search counts them. The eight DC levels still give their codes because the error stays below the fine redundancy.
+
+## 3. Run time
+
+The CPU time of each bench in the same CI run is given below. The converter figure is ngspice's user and system time as the bench prints it; the others are the span of each run's files, over all its corners or samples.
+
+| Bench | Runs | CPU time | Longest run |
+|---|---|---|---|
+| converter | 4 corners | 27.8 min | 9.96 min, ff_cold |
+| comparator | 90 samples | 25.8 min | 21 s |
+| residue | 2 corners | 1.1 min | 32 s |
+| stability | 4 corners | 0.3 min | 7 s |
+| noise | 4 corners | 0.2 min | 4 s |
+| startup | 4 corners | under 0.1 min | 1 s |
+| logic | 1 | under 0.1 min | 1 s |
+
+The whole of `.ci/run`, package installation included, took 614 s of wall time on 8 cores. Each converter corner stays under 16 minutes on one core; at −40 °C it needs about 1.6 times the Newton iterations of 27 °C (note 'Converter run over its CPU budget').
+
+## 4. Sign-off
+
+`signoff` is a tool the project needs; it is installed on the machine and is not part of this repository. `make check` runs `signoff run signoff/astep.toml`, whose last line is the verdict. Only SIGNOFF PASS is signed off. The verdict today is SIGNOFF OPEN: every row, cell and fault that is unmet or not built yet is in signoff/pending with its figure and reason, and `make check` prints that list.
+
+## 5. How to run
+
+The tools are ngspice, Icarus Verilog, Yosys, tclsh, GNU time and `signoff`, with the sky130A kit under PDK_ROOT. The commands are given below.
+
+| Command | Does |
+|---|---|
+| `make` | the whole converter at tt, printing its levels, codes, search steps and trim |
+| `make check` | builds the logic, runs the project's own tests, `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `.ci/run` | installs make, tcl, patch and time, then runs `make check` |
+
+## 6. Documents
+
+The review 'astep architecture review' gives each case found in the plan, its fix and the run that covers it. Each design failure met on the way has a short note under doc/failures, with its cause and fix.
