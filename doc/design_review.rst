@@ -136,7 +136,8 @@ figure not met, which stands in signoff/pending.
      - blocks dnl
      - Not fixed yet. The converter bench ramps the supply and holds RST_N
        for the specification's 2 us, rounded up to a clock period; there the
-       residue common mode still moves by 5 mV over the five search steps.
+       residue common mode still moves by 4.3 mV to 7.3 mV over the five
+       search steps in the CI run of 2026-12-24.
      - To come: a longer reset in the datasheet with its run; listed in
        signoff/pending as reset_settling.
    * - R4

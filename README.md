@@ -81,17 +81,17 @@ TRIM ends at 0 at three corners because the search decisions are moved by the re
 
 ## 3. Run time
 
-The CPU time of each bench in the same CI run is given below. The converter figure is ngspice's user and system time as the bench prints it; the others are the span of each run's files, over all its corners or samples.
+The time of each bench in the same CI run is given below, each run on one core. The converter figure is ngspice's user and system CPU time as the bench prints it; the others are wall time, taken as the span between the first and last file that each run wrote, summed over its corners or samples.
 
-| Bench | Runs | CPU time | Longest run |
+| Bench | Runs | Time | Longest run |
 |---|---|---|---|
 | converter | 4 corners | 27.8 min | 9.96 min, ff_cold |
 | comparator | 90 samples | 25.8 min | 21 s |
 | residue | 2 corners | 1.1 min | 32 s |
 | stability | 4 corners | 0.3 min | 7 s |
 | noise | 4 corners | 0.2 min | 4 s |
-| startup | 4 corners | under 0.1 min | 1 s |
-| logic | 1 | under 0.1 min | 1 s |
+| startup | 4 corners | under 0.1 min | under 1 s |
+| logic | 1 | under 0.1 min | under 1 s |
 
 The whole of `.ci/run`, package installation included, took 614 s of wall time on 8 cores. Each converter corner stays under 16 minutes on one core; at −40 °C it needs about 1.6 times the Newton iterations of 27 °C (note 'Converter run over its CPU budget').
 

@@ -14,7 +14,7 @@ The runs that set these figures, each the whole converter bench at one corner on
 | KLU, bypass, 1 ns maximum step | 12.1 min | 18.3 min |
 | KLU, bypass, 4 ns maximum step | 8.8 min | 16.3 min |
 
-In the CI run of 2026-12-24, each corner alone on its core, the bench printed 5.82 min at tt, 6.36 min at ss_cold, 5.66 min at ss_hot and 9.96 min at ff_cold; the figures in the table above were inflated by the runs beside them.
+In the CI run of 2026-12-24, each corner alone on its core, the bench printed 5.82 min at tt, 6.36 min at ss_cold, 5.66 min at ss_hot and 9.96 min at ff_cold; the figures in the table above are higher, from runs made with other jobs on the machine; the cause of the difference was not measured.
 
 Tried and not kept: Gear integration (slower than trapezoidal), a shunt conductance on every node (no gain), and 25 or 50 Newton iterations a timepoint in place of 10 (266 s and 284 s against 274 s for the first 1.2 us at ff_cold, three runs side by side).
 
