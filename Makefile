@@ -5,7 +5,10 @@
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERTER := build/signoff/astep.sim.converter/spec/converter/tt
 
-.PHONY: all converter rtl tests check signoff pending clean
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT   := build/layout/astep_residue_dac.gds
+
+.PHONY: all converter rtl layout tests check signoff pending clean
 
 all: converter
 
@@ -27,6 +30,16 @@ build/rtl/astep_logic: rtl/astep_logic.sv bench/astep_logic_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 	yosys -q -p 'read_slang rtl/astep_logic.sv; synth -top astep_logic; stat' > build/rtl/synth.log
+
+# ----------------------------------------------------------------------
+# Layout of the residue stage's DAC row and capacitor array
+# ----------------------------------------------------------------------
+
+layout: $(LAYOUT)
+
+$(LAYOUT): $(wildcard layout/*.tcl)
+	rm -rf build/layout
+	$(MAGIC) layout/astep_residue_dac.tcl < /dev/null
 
 # ----------------------------------------------------------------------
 # Own tests, then sign-off
