@@ -9,20 +9,23 @@ namespace eval astep_capacitor_array {
     # unit j on the P and N side, PA PB NA NB the single cells of unit 16's
     # halves, FP and FN the feedback cells. Every cell has its partner at the
     # point mirror through the centre: same-side units, P16A with N16A,
-    # P16B with N16B and each FP with an FN.
+    # P16B with N16B and each FP with an FN. The outer four columns hold one
+    # side each. The P half cells cannot sit mirrored to each other, so their
+    # sum is off centre by 8 rows over 32 cells, and the FP cells sit with the
+    # same offset: 1 row over 4 cells.
     variable table {
-        {N1  P1  N2  P2  N3  P3 }
-        {P4  PA  P5  N4  P6  N5 }
-        {N6  P7  N7  P8  PB  P9 }
-        {P10 N8  P11 N9  P12 N10}
-        {N11 FP  FN  P13 N12 P14}
-        {P15 N13 FP  N14 FP  N15}
-        {N15 FN  N14 FN  N13 P15}
-        {P14 N12 P13 FP  FN  N11}
-        {N10 P12 N9  P11 N8  P10}
-        {P9  NB  P8  N7  P7  N6 }
-        {N5  P6  N4  P5  NA  P4 }
-        {P3  N3  P2  N2  P1  N1 }
+        {P1  N1  P13 N15 N12 P12}
+        {P2  N2  N13 PB  N11 P11}
+        {P3  N3  PA  P15 N10 P10}
+        {P4  N4  P14 FP  N9  P9 }
+        {P5  N5  FN  N14 N8  P8 }
+        {P6  N6  FP  FN  N7  P7 }
+        {P7  N7  FP  FN  N6  P6 }
+        {P8  N8  N14 FP  N5  P5 }
+        {P9  N9  FN  P14 N4  P4 }
+        {P10 N10 P15 NA  N3  P3 }
+        {P11 N11 NB  N13 N2  P2 }
+        {P12 N12 N15 P13 N1  P1 }
     }
 
     # ---- rules and pitches, um ---------------------------------------
@@ -31,6 +34,8 @@ namespace eval astep_capacitor_array {
     variable pitch      0.64
     variable row_pitch  3.6    ;# 1.2 between bottom plates (capm.2b)
     variable line       0.5    ;# top-plate line
+    variable pair_gap   0.9    ;# between the TOPP and TOPN lines of a column
+    variable collectors 2.0    ;# between the TOPP and TOPN collectors
     variable level      0.34   ;# fan-out wire in metal 4
     variable separation 1.0    ;# least from bottom-plate tracks to the next top lines
 }
@@ -159,6 +164,7 @@ proc astep_capacitor_array::geometry {} {
     variable track
     variable pitch
     variable line
+    variable pair_gap
     variable separation
     set cap [draw::device sky130_fd_pr__cap_mim_m3_1 {w 4 l 2}]
     draw::place $cap probe 0 0
@@ -174,9 +180,9 @@ proc astep_capacitor_array::geometry {} {
     # left zone: far and near top lines, bridge under the near one
     set bridge [expr {[lindex $capm 0] - $keepout - 0.25}]
     set near   [expr {$bridge - 0.25 - 0.3 - $line / 2}]
-    set far    [expr {$near - $line - 0.3}]
+    set far    [expr {$near - $line - $pair_gap}]
     set zone   [expr {$far - $line / 2}]
-    # tracks on the right, slot k for the cell in row k
+    # bottom-plate tracks on the right, one slot a row
     set rows   [llength $table]
     set first  [expr {[lindex $plate 2] + 0.3 + $track / 2}]
     set last   [expr {$first + ($rows - 1) * $pitch}]
@@ -200,6 +206,7 @@ proc astep_capacitor_array::draw {pins {column_pitch 0}} {
     variable row_pitch
     variable line
     variable level
+    variable collectors
 
     set cap [draw::device sky130_fd_pr__cap_mim_m3_1 {w 4 l 2}]
     set g [geometry]
@@ -233,6 +240,16 @@ proc astep_capacitor_array::draw {pins {column_pitch 0}} {
     set x_left   [expr {[lindex $xs 0] + $zone - 0.5 - $plate_x2}]
     set x_right  [expr {[lindex $xs end] + $last + $track / 2 + $keepout - $capm_x1}]
 
+    # side of each column: TOPP, TOPN or mixed
+    set sides {}
+    for {set c 0} {$c < $columns} {incr c} {
+        set found {}
+        foreach entries $table {
+            set found [lsort -unique [concat $found [side [lindex $entries $c]]]]
+        }
+        lappend sides [expr {[llength $found] == 1 ? $found : "mixed"}]
+    }
+
     # ---- active cells ----------------------------------------------------
     set tracks [dict create]
     for {set r 0} {$r < $rows} {incr r} {
@@ -244,16 +261,24 @@ proc astep_capacitor_array::draw {pins {column_pitch 0}} {
             set net [net $entry]
             draw::place $cap C_${c}_${r} $x $y
 
-            # bottom plate to its track
-            set xt [expr {$x + $first + $r * $pitch}]
+            # Bottom plate to its track. The top row takes the track nearest
+            # its column, so the long tracks keep away from the next column's
+            # top lines; the stub crosses the tracks of the rows above.
+            set xt [expr {$x + $first + ($rows - 1 - $r) * $pitch}]
             draw::rect m4 [expr {$x + $contact_x1}] [expr {$y - 0.25}] \
                 [expr {$xt + $track / 2 + 0.1}] [expr {$y + 0.25}]
             draw::rect via3 [expr {$xt - 0.16}] [expr {$y - 0.16}] \
                 [expr {$xt + 0.16}] [expr {$y + 0.16}]
             dict lappend tracks $net [list $xt [expr {$y + 0.25}]]
 
-            # top plate to the near line, or under it to the far one
-            set near_net [expr {$c % 2 == 0 ? "TOPP" : "TOPN"}]
+            # Each top plate goes to the near line, or under it to the far
+            # one; a one-sided column has only the near line. Every cell gets
+            # the same stub across its bottom plate's edge, so the stubs add
+            # the same to every unit.
+            set near_net [lindex $sides $c]
+            if {$near_net eq "mixed"} {
+                set near_net [expr {$c % 2 == 0 ? "TOPP" : "TOPN"}]
+            }
             if {[side $entry] eq $near_net} {
                 draw::rect m4 [expr {$x + $near - $line / 2}] [expr {$y - 0.25}] \
                     [expr {$x + $top_x1 + 0.1}] [expr {$y + 0.25}]
@@ -302,27 +327,33 @@ proc astep_capacitor_array::draw {pins {column_pitch 0}} {
     # from the top dummy row.
     set y_under   [expr {$y_top + $capm_y2 + $keepout + 0.35}]
     set y_topp    [expr {$y_under + 0.25 + 0.3 + $line / 2}]
-    set y_topn    [expr {$y_topp + $line / 2 + 0.3 + 0.25}]
+    set y_topn    [expr {$y_topp + $line + $collectors}]
     set y_edge    [expr {$y_topn + 1.2}]
-    set line_low  [expr {[lindex $ys 0] - 0.25}]
-    set topp_x {}
-    set topn_x {}
+    set y_low     [expr {[lindex $ys 0] - 0.25}]
+    set lines {}
     for {set c 0} {$c < $columns} {incr c} {
         set x [lindex $xs $c]
-        set near_net [expr {$c % 2 == 0 ? "TOPP" : "TOPN"}]
-        foreach offset [list $near $far] kind {near far} {
-            set xl [expr {$x + $offset}]
-            set is_p [expr {($kind eq "near") == ($near_net eq "TOPP")}]
-            if {$is_p} {
-                draw::vwire m4 $xl $line_low [expr {$y_topp + $line / 2}] $line
-                lappend topp_x $xl
-            } else {
-                draw::vwire m4 $xl $line_low [expr {$y_under + 0.25}] $line
-                draw::via $xl $y_under m3 m4
-                draw::vwire m3 $xl $y_under $y_topn 0.5
-                draw::via $xl $y_topn m3 m4
-                lappend topn_x $xl
-            }
+        set side [lindex $sides $c]
+        if {$side ne "mixed"} {
+            lappend lines [expr {$x + $near}] $side
+        } else {
+            set near_net [expr {$c % 2 == 0 ? "TOPP" : "TOPN"}]
+            set far_net  [expr {$near_net eq "TOPP" ? "TOPN" : "TOPP"}]
+            lappend lines [expr {$x + $near}] $near_net [expr {$x + $far}] $far_net
+        }
+    }
+    set topp_x {}
+    set topn_x {}
+    foreach {xl net} $lines {
+        if {$net eq "TOPP"} {
+            draw::vwire m4 $xl $y_low [expr {$y_topp + $line / 2}] $line
+            lappend topp_x $xl
+        } else {
+            draw::vwire m4 $xl $y_low [expr {$y_under + 0.25}] $line
+            draw::via $xl $y_under m3 m4
+            draw::vwire m3 $xl $y_under $y_topn 0.5
+            draw::via $xl $y_topn m3 m4
+            lappend topn_x $xl
         }
     }
     set x_mid [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
