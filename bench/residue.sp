@@ -62,17 +62,21 @@ XLOADN   flash    outn     flash    0        sky130_fd_pr__nfet_01v8 W=12 L=1 ad
 CWIREP   outp     0        100f
 CWIREN   outn     0        100f
 
-* ---- input switch replica at the input level ramp ---------------------
-* Same bootstrap, unit gate and gate load as one side of the array. 10 uA
-* is drawn through the unit gate while the level ramps from 0.5 V to 1.3 V.
+* ---- input gate of one unit over the input range ------------------------
+* One DAC unit with its own bootstrap and the gate load of the other
+* units, DAC switches off. 10 uA is drawn through its P-side transmission
+* gate while the level ramps from 0.5 V to 1.3 V.
 VRIN     rin_s    0        pwl(0 0.5 100n 0.5 700n 1.3)
 RRIN     rin_s    rin      100
 VRPH     rph_s    0        pwl(0 0 5n 0 5.2n {vdd})
 RRPH     rph_s    rph      200
+VRPHB    rphb_s   0        pwl(0 {vdd} 5n {vdd} 5.2n 0)
+RRPHB    rphb_s   rphb     200
 XBREP    vdd 0 rin rph rgate astep_bootstrap
-XMUNIT   rin      rgate    rplate   0        sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XUNIT    vdd 0 rin vcm rgate low rphb vrefp vrefn low high low low low rplate rplaten astep_dac_unit
 XMREST   rin      rgate    rrest    0        sky130_fd_pr__nfet_01v8 W=30 L=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 CPLATE   rplate   0        36f
+CPLATEN  rplaten  0        36f
 CREST    rrest    0        0.54p
 ITEST    rplate   0        10u
 
@@ -111,7 +115,7 @@ meas tran vcm_outn find v(outn) at=401n
 let out_cm_v = (vcm_out + vcm_outn) / 2
 echo "out_cm_v = $&out_cm_v"
 
-* unit input switch resistance, 10 uA through it
+* unit input gate resistance, 10 uA through it
 let diff = v(rin) - v(rplate)
 meas tran d05 find diff at=95n
 meas tran d07 find diff at=250n
