@@ -20,15 +20,16 @@ XMCOMP   vddb     nb       0        0        sky130_fd_pr__nfet_01v8 W=552 L=0.5
 CWNB     nb       0        50f
 CWPB     pb       0        20f
 
-* Settling is timed from the moment VDD reaches 1.71 V, the bottom of the
-* supply range, and may come out negative on the ramp. No figure is clamped.
+* Settling is timed from the moment the supply source reaches 1.71 V, the
+* bottom of the supply range (less 0.5 mV, so that a 1.71 V corner crosses),
+* and may come out negative on the ramp. No figure is clamped.
 .control
 set num_threads=1
-save vddb nb pb i(vsense) xbias.start
+save vdd vddb nb pb i(vsense) xbias.start
 tran 1n 4.1u uic
 let iref = i(vsense)
 meas tran ifinal avg iref from=3.6u to=4.1u
-meas tran tvdd when v(vddb)=1.71 rise=1
+meas tran tvdd when v(vdd)=1.7095 rise=1
 let err = abs(iref - ifinal) / ifinal
 meas tran tlast when err=0.05 fall=last
 let settle_us = (tlast - tvdd) * 1e6
@@ -46,7 +47,7 @@ reset
 tran 20n 110u uic
 let iref = i(vsense)
 meas tran ifinal avg iref from=105u to=110u
-meas tran tvdd when v(vddb)=1.71 rise=1
+meas tran tvdd when v(vdd)=1.7095 rise=1
 let err = abs(iref - ifinal) / ifinal
 meas tran tlast when err=0.05 fall=last
 let settle_ramp_us = (tlast - tvdd) * 1e6
