@@ -5,7 +5,7 @@
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERTER := build/signoff/astep.sim.converter/spec/converter/tt
 
-.PHONY: all converter rtl tests check signoff pending clean
+.PHONY: all converter rtl tests check signoff pending crossings clean
 
 all: converter
 
@@ -47,6 +47,22 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------
+# Block benches at the corner crossings, outside CI
+# ----------------------------------------------------------------------
+
+CROSSINGS := ss_cold_plow ff_hot_low ff_hot_low_plow tt_hot_high
+CROSSING_BENCHES := startup clock comparator residue stability noise
+
+crossings:
+	@mkdir -p build/crossings
+	@set -e; for bench in $(CROSSING_BENCHES); do \
+	    for corner in $(CROSSINGS); do \
+	        signoff sim bench/crossings.toml $$bench --corner $$corner \
+	            | tee build/crossings/$$bench.$$corner.txt; \
+	    done; \
+	done
 
 clean:
 	rm -rf build
