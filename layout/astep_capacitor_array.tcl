@@ -33,9 +33,9 @@ namespace eval astep_capacitor_array {
     variable track      0.32   ;# bottom-plate track, one via 3 wide
     variable pitch      0.64
     variable row_pitch  3.6    ;# 1.2 between bottom plates (capm.2b)
-    variable line       0.5    ;# top-plate line
-    variable pair_gap   0.9    ;# between the TOPP and TOPN lines of a column
-    variable collectors 2.0    ;# between the TOPP and TOPN collectors
+    variable line       0.4    ;# top-plate line
+    variable pair_gap   1.1    ;# between the TOPP and TOPN lines of a column
+    variable collectors 4.0    ;# between the TOPP and TOPN collectors
     variable level      0.34   ;# fan-out wire in metal 4
     variable separation 1.0    ;# least from bottom-plate tracks to the next top lines
 }
