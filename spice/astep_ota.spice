@@ -37,10 +37,16 @@ XCCB     ZEROB    OUTN     sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7  $ pair with
 * COMP is bootstrapped from VCM, and the outputs sit near VCM in the sample
 * phase, so the switches sit on the output side of the extra capacitors.
 XRXA     FIRSTN   EXTRAZA  VSS      sky130_fd_pr__res_high_po w=1.41 l=5  $ about 1.4 k, LHP zero near the crossover
-XCXA     EXTRAZA  EXTRAA   sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ 2 pF, unity-gain crossover down fivefold
+XCXA1    EXTRAZA  EXTRAA   sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ 2 pF in four cells of at most 30 um, unity-gain crossover down fivefold
+XCXA2    EXTRAZA  EXTRAA   sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCXA3    EXTRAZA  EXTRAA   sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCXA4    EXTRAZA  EXTRAA   sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XMXA     OUTP     COMP     EXTRAA   VSS      sky130_fd_pr__nfet_01v8 W=4     L=0.15  ad=1.16    as=1.16    pd=8.58    ps=8.58  $ about 150 ohm
 XRXB     FIRSTP   EXTRAZB  VSS      sky130_fd_pr__res_high_po w=1.41 l=5  $ pair with XRXA
-XCXB     EXTRAZB  EXTRAB   sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ pair with XCXA
+XCXB1    EXTRAZB  EXTRAB   sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ pair with XCXA1 to XCXA4
+XCXB2    EXTRAZB  EXTRAB   sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCXB3    EXTRAZB  EXTRAB   sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCXB4    EXTRAZB  EXTRAB   sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XMXB     OUTN     COMP     EXTRAB   VSS      sky130_fd_pr__nfet_01v8 W=4     L=0.15  ad=1.16    as=1.16    pd=8.58    ps=8.58  $ pair with XMXA
 
 * PB is unused inside the OTA. It stays on the port list so that every
