@@ -1,4 +1,4 @@
-residue stage settling, switch resistance, gain and calibration residue
+residue stage settling, switch resistance, gain, calibration residue and common mode
 * ----------------------------------------------------------------------
 * residue.sp  residue stage with fine-flash load, full-scale step
 * ----------------------------------------------------------------------
@@ -38,13 +38,18 @@ RP2B     p2b_s    p2b      200
 * 0: warm-up, 100 mV in, k = 8, r = 0.4 V
 * 1: 150 mV in, k = 8, r = 0.8 V, the settling step from auto-zero
 * 2: 100 mV in, k = 8, r = 0.4 V, second point of the gain
-* 3: CAL = CALS = 1, ideal r = 0.4 V
-VINP     inp_s    0        pwl(0 {vcm+0.05} 150n {vcm+0.05} 151n {vcm+0.075} 350n {vcm+0.075} 351n {vcm+0.05})
-VINN     inn_s    0        pwl(0 {vcm-0.05} 150n {vcm-0.05} 151n {vcm-0.075} 350n {vcm-0.075} 351n {vcm-0.05})
+* 3 to 5: CAL = CALS = 1, ideal r = 0.4 V, common mode in calibration
+* 6: 50 mV in, r = 0 V
+* 7: 100 mV in, r = 0.4 V
+* 8: 0 mV in, r = -0.4 V
+VINP     inp_s    0        pwl(0 {vcm+0.05} 150n {vcm+0.05} 151n {vcm+0.075} 350n {vcm+0.075} 351n {vcm+0.05}
++                          1150n {vcm+0.05} 1151n {vcm+0.025} 1350n {vcm+0.025} 1351n {vcm+0.05} 1550n {vcm+0.05} 1551n {vcm})
+VINN     inn_s    0        pwl(0 {vcm-0.05} 150n {vcm-0.05} 151n {vcm-0.075} 350n {vcm-0.075} 351n {vcm-0.05}
++                          1150n {vcm-0.05} 1151n {vcm-0.025} 1350n {vcm-0.025} 1351n {vcm-0.05} 1550n {vcm-0.05} 1551n {vcm})
 RINP     inp_s    inp      100
 RINN     inn_s    inn      100
-VCAL     cal_s    0        pwl(0 0 601n 0 601.2n {vdd})
-VCALS    cals_s   0        pwl(0 0 700.5n 0 700.7n {vdd})
+VCAL     cal_s    0        pwl(0 0 601n 0 601.2n {vdd} 1201n {vdd} 1201.2n 0)
+VCALS    cals_s   0        pwl(0 0 700.5n 0 700.7n {vdd} 1300.5n {vdd} 1300.7n 0)
 RCAL     cal_s    cal      200
 RCALS    cals_s   cals     200
 VHIGH    high     0        {vdd}
@@ -77,15 +82,15 @@ CREST    rrest    0        0.54p
 ITEST    rplate   0        10u
 
 * CMX and the CMFB capacitors have no DC path. The operating point starts
-* the outputs, top plates and Cr tops at VCM and CMX near NB, which is
-* close to the steady charge, because the SC loop needs ten cycles to settle.
+* the outputs, top plates and Cr tops at VCM and CMX near REP, within
+* about 20 mV of the steady charge, which the loop removes in five clocks.
 .ic v(outp)={vcm} v(outn)={vcm} v(xdut.topp)={vcm} v(xdut.topn)={vcm}
-+   v(xdut.rtopp)={vcm} v(xdut.rtopn)={vcm} v(xdut.cmx)=0.7 v(xdut.rbotp)=0.7 v(xdut.rbotn)=0.7
++   v(xdut.rtopp)={vcm} v(xdut.rtopn)={vcm} v(xdut.cmx)=0.69 v(xdut.rbotp)=0.69 v(xdut.rbotn)=0.69
 
 .control
 set num_threads=1
-save outp outn inp inn vdd rin rplate i(vdd)
-tran 0.1n 802n
+save outp outn inp inn vdd vcm rin rplate i(vdd)
+tran 0.1n 1802n
 let r = v(outp) - v(outn)
 
 * settling of conversion 1, P2 from 303 ns to 401.5 ns
@@ -106,10 +111,29 @@ meas tran rcal find r at=801n
 let cal_residue_v = rcal
 echo "cal_residue_v = $&cal_residue_v"
 
-meas tran vcm_out find v(outp) at=401n
-meas tran vcm_outn find v(outn) at=401n
-let out_cm_v = (vcm_out + vcm_outn) / 2
-echo "out_cm_v = $&out_cm_v"
+* common mode less CMREF at the fine decision, CLK rising
+let delta = (v(outp) + v(outn)) / 2 - v(vcm)
+meas tran dcal4 find delta at=1000n
+meas tran dcal5 find delta at=1200n
+meas tran dzero find delta at=1400n
+meas tran dplus find delta at=1600n
+meas tran dminus find delta at=1800n
+meas tran rzero find r at=1400n
+meas tran rplus find r at=1600n
+meas tran rminus find r at=1800n
+let delta_cal_mv = dcal5 * 1e3
+let delta_cal_drift_mv = (dcal5 - dcal4) * 1e3
+let delta_zero_mv = dzero * 1e3
+let delta_plus_mv = dplus * 1e3
+let delta_minus_mv = dminus * 1e3
+echo "delta_cal_mv = $&delta_cal_mv"
+echo "delta_cal_drift_mv = $&delta_cal_drift_mv"
+echo "delta_zero_mv = $&delta_zero_mv"
+echo "delta_plus_mv = $&delta_plus_mv"
+echo "delta_minus_mv = $&delta_minus_mv"
+echo "residue_zero_v = $&rzero"
+echo "residue_plus_v = $&rplus"
+echo "residue_minus_v = $&rminus"
 
 * unit input switch resistance, 10 uA through it
 let diff = v(rin) - v(rplate)

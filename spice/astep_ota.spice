@@ -2,7 +2,7 @@
 * astep_ota.spice  two-stage Miller OTA with CMFB input
 * ----------------------------------------------------------------------
 
-.subckt astep_ota VDD VSS INP INN OUTP OUTN CMFB NB PB COMP
+.subckt astep_ota VDD VSS INP INN OUTP OUTN CMFB NB PB COMP SENSE
 
 * ---- first stage: 160 uA tail --------------------------------------------
 XMT      TAIL     NB       VSS      VSS      sky130_fd_pr__nfet_01v8 W=64    L=0.5   ad=18.56   as=18.56   pd=128.58  ps=128.58  $ eight times the NB diode, VDS near 0.15 V
@@ -44,7 +44,8 @@ XCXB     EXTRAZB  EXTRAB   sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ pair with
 XMXB     OUTN     COMP     EXTRAB   VSS      sky130_fd_pr__nfet_01v8 W=4     L=0.15  ad=1.16    as=1.16    pd=8.58    ps=8.58  $ pair with XMXA
 
 * PB is unused inside the OTA. It stays on the port list so that every
-* bias user has the same pins.
+* bias user has the same pins. SENSE is a port for the CMFB replica, which
+* copies the second stage at the first stage's common mode.
 
 CWTAIL   TAIL     VSS      5f  $ wire estimate
 CWFN     FIRSTN   VSS      10f  $ wire estimate

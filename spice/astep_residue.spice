@@ -9,7 +9,7 @@
 
 * ---- amplifier ---------------------------------------------------------
 * The P array feeds INN of the OTA, so OUTP follows VINP.
-XOTA     VDD VSS TOPN TOPP OUTP OUTN CMX NB PB GATEAZ astep_ota
+XOTA     VDD VSS TOPN TOPP OUTP OUTN CMX NB PB GATEAZ SENSE astep_ota
 
 * ---- bootstraps --------------------------------------------------------
 * In the sample phase every auto-zero and CMFB switch passes a level within
@@ -69,20 +69,25 @@ XMAZN    OUTN     GATEAZ   TOPN     VSS      sky130_fd_pr__nfet_01v8 W=4     L=0
 * ---- common-mode feedback ------------------------------------------
 * CMREF is the middle tap of the fine ladder, the common mode that the
 * fine comparators hold the residue against.
-* CMX has no DC path. Its switches pass about NB, where a plain NMOS with
-* its gate at VDD still conducts at ss_cold (kOhms against 0.1 pF).
-XCCMP    OUTP     CMX      sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 0.3 pF, half the gate load of CMX
-XCRP     RTOPP    RBOTP    sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 0.1 pF, a third of Ccm
-XMROP    OUTP     GATEAZ   RTOPP    VSS      sky130_fd_pr__nfet_01v8 W=0.5   L=0.15  ad=0.145   as=0.145   pd=1.58    ps=1.58
+* Cr carries CMREF less REP to Ccm, and REP is the gate level that the
+* second stage needs with its output at CMREF, so the output common mode
+* lands on CMREF. Cr is three times Ccm, so the loop removes three quarters
+* of its error each clock and settles within the reset.
+* CMX has no DC path. Its switches pass about REP, where a plain NMOS with
+* its gate at VDD still conducts at ss_cold (kOhms against 1 pF).
+XREPL    VDD VSS SENSE CMREF NB REP astep_cm_replica
+XCCMP    OUTP     CMX      sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ Ccm 0.3 pF, half the gate load of CMX
+XCRP     RTOPP    RBOTP    sky130_fd_pr__cap_mim_m3_1 w=21 l=21  $ Cr 0.9 pF, three times Ccm
+XMROP    OUTP     GATEAZ   RTOPP    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
 XMRCP    CMX      P1A      RBOTP    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
-XMRVP    CMREF    GATECM   RTOPP    VSS      sky130_fd_pr__nfet_01v8 W=0.5   L=0.15  ad=0.145   as=0.145   pd=1.58    ps=1.58
-XMRNP    NB       P2       RBOTP    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58  $ NB is the rest level of CMX
+XMRVP    CMREF    GATECM   RTOPP    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMRNP    REP      P2       RBOTP    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
 XCCMN    OUTN     CMX      sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCRN     RTOPN    RBOTN    sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XMRON    OUTN     GATEAZ   RTOPN    VSS      sky130_fd_pr__nfet_01v8 W=0.5   L=0.15  ad=0.145   as=0.145   pd=1.58    ps=1.58
+XCRN     RTOPN    RBOTN    sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XMRON    OUTN     GATEAZ   RTOPN    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
 XMRCN    CMX      P1A      RBOTN    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
-XMRVN    CMREF    GATECM   RTOPN    VSS      sky130_fd_pr__nfet_01v8 W=0.5   L=0.15  ad=0.145   as=0.145   pd=1.58    ps=1.58
-XMRNN    NB       P2       RBOTN    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMRVN    CMREF    GATECM   RTOPN    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMRNN    REP      P2       RBOTN    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
 
 * ---- unit 16: halves, one to each reference in the amplify phase ------
 XCP16A   TOPP     PLATEP16A sky130_fd_pr__cap_mim_m3_1 w=4 l=2  $ one cell
@@ -189,6 +194,7 @@ CWTOPN   TOPN     VSS      25f  $ wire estimate
 CWOUTP   OUTP     VSS      30f  $ wire estimate
 CWOUTN   OUTN     VSS      30f  $ wire estimate
 CWCMX    CMX      VSS      10f  $ wire estimate
+CWSENSE  SENSE    VSS      5f  $ wire estimate
 CWGATEINP GATEINP  VSS      15f  $ wire estimate
 CWGATEINN GATEINN  VSS      15f  $ wire estimate
 CWGATEAZ GATEAZ   VSS      15f  $ wire estimate
