@@ -66,3 +66,5 @@ crossings:
 
 clean:
 	rm -rf build
+
+include layout/core.mk

@@ -7,7 +7,7 @@
 # rail, boost capacitor. Metal 1 runs vertical, metal 2 horizontal, metal
 # 3 vertical between the track bands.
 
-source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] draw_mos.tcl]
 
 drc off
 snap internal
@@ -18,10 +18,10 @@ set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 
 proc nmos {inst w x y} {
-    return [draw::place $::nfet $inst $x $y [list w $w l 0.15 nf 1 guard 0 topc 1 botc 0]]
+    return [mos::place $::nfet $inst $x $y [list w $w l 0.15 nf 1 guard 0 topc 1 botc 0]]
 }
 proc pmos {inst w x y} {
-    return [draw::place $::pfet $inst $x $y [list w $w l 0.15 nf 1 guard 0 topc 0 botc 1]]
+    return [mos::place $::pfet $inst $x $y [list w $w l 0.15 nf 1 guard 0 topc 0 botc 1]]
 }
 
 # ---- tracks, y in um ----------------------------------------------------
@@ -67,101 +67,101 @@ set yVDD  [expr {$yPTOP + 0.75}]            ;# rail centre
 set yCap  [expr {$yVDD + 1.8}]
 
 # ---- wells and taps -----------------------------------------------------
-draw::tap p 0.13 [expr {$yVSS - 0.25}] [expr {$W - 0.13}] [expr {$yVSS + 0.25}]
-draw::rect m1 0 [expr {$yVSS - 0.25}] $W [expr {$yVSS + 0.25}]
-draw::rect nwell 0 [expr {$yP}] $xWellA [expr {$yVDD + 0.5}]
-draw::tap n 0.3 [expr {$yVDD - 0.25}] [expr {$xWellA - 0.3}] [expr {$yVDD + 0.25}]
-draw::rect m1 0 [expr {$yVDD - 0.25}] $W [expr {$yVDD + 0.25}]
+mos::tap p 0.13 [expr {$yVSS - 0.25}] [expr {$W - 0.13}] [expr {$yVSS + 0.25}]
+mos::rect m1 0 [expr {$yVSS - 0.25}] $W [expr {$yVSS + 0.25}]
+mos::rect nwell 0 [expr {$yP}] $xWellA [expr {$yVDD + 0.5}]
+mos::tap n 0.3 [expr {$yVDD - 0.25}] [expr {$xWellA - 0.3}] [expr {$yVDD + 0.25}]
+mos::rect m1 0 [expr {$yVDD - 0.25}] $W [expr {$yVDD + 0.25}]
 # TOP well, tapped on its right edge
 set xTapT [expr {$W - 0.9}]
-draw::rect nwell [expr {$xWellB - 0.4}] $yP $W [expr {$yPTOP + 0.5}]
-draw::tap n $xTapT [expr {$yP + 0.4}] [expr {$xTapT + 0.5}] [expr {$yPTOP + 0.25}]
+mos::rect nwell [expr {$xWellB - 0.4}] $yP $W [expr {$yPTOP + 0.5}]
+mos::tap n $xTapT [expr {$yP + 0.4}] [expr {$xTapT + 0.5}] [expr {$yPTOP + 0.25}]
 
 # ---- NMOS sources and drains ---------------------------------------------
-foreach i {XMIN XMOFF2 XMCB} {draw::sd $d($i) 0 $yVSS m1}
-set xOFF [draw::sd $d(XMIN) 1 $yLOC m3]
-set xa   [draw::sd $d(XMOFF2) 1 $yLOC]
-set xb   [draw::sd $d(XMOFF1) 0 $yLOC]
-draw::wire m2 0.3 $xa $yLOC $xb $yLOC                  ;# DISCHARGE
-set xGATE [draw::sd $d(XMOFF1) 1 $yIN m3]
-set xIN  [draw::sd $d(XMIN2) 0 $yIN]
-draw::rect m2 [expr {$xIN - 0.15}] [expr {$yIN - 0.15}] $W [expr {$yIN + 0.15}]   ;# IN, to the right edge
-set xB [list [draw::sd $d(XMCB) 1 $yBOT] [draw::sd $d(XMIN2) 1 $yBOT] \
-             [draw::sd $d(XMHS) 0 $yBOT] [draw::sd $d(XMHG) 1 $yBOT]]
-draw::wire m2 0.3 [lindex $xB 0] $yBOT [lindex $xB end] $yBOT
-set xa [draw::sd $d(XMHS) 1 $yLOC]
-set xb [draw::sd $d(XMHG) 0 $yLOC]
-draw::wire m2 0.3 $xa $yLOC $xb $yLOC                  ;# HOLD
+foreach i {XMIN XMOFF2 XMCB} {mos::sd $d($i) 0 $yVSS m1}
+set xOFF [mos::sd $d(XMIN) 1 $yLOC m3]
+set xa   [mos::sd $d(XMOFF2) 1 $yLOC]
+set xb   [mos::sd $d(XMOFF1) 0 $yLOC]
+mos::wire m2 0.3 $xa $yLOC $xb $yLOC                  ;# DISCHARGE
+set xGATE [mos::sd $d(XMOFF1) 1 $yIN m3]
+set xIN  [mos::sd $d(XMIN2) 0 $yIN]
+mos::rect m2 [expr {$xIN - 0.15}] [expr {$yIN - 0.15}] $W [expr {$yIN + 0.15}]   ;# IN, to the right edge
+set xB [list [mos::sd $d(XMCB) 1 $yBOT] [mos::sd $d(XMIN2) 1 $yBOT] \
+             [mos::sd $d(XMHS) 0 $yBOT] [mos::sd $d(XMHG) 1 $yBOT]]
+mos::wire m2 0.3 [lindex $xB 0] $yBOT [lindex $xB end] $yBOT
+set xa [mos::sd $d(XMHS) 1 $yLOC]
+set xb [mos::sd $d(XMHG) 0 $yLOC]
+mos::wire m2 0.3 $xa $yLOC $xb $yLOC                  ;# HOLD
 set xHOLD [expr {($xa + $xb) / 2.0}]
-draw::via $xHOLD $yLOC m2 m3
+mos::via $xHOLD $yLOC m2 m3
 
 # ---- NMOS gates ----------------------------------------------------------
-set gPH  [list [draw::gate $d(XMIN) $yPH] [draw::gate $d(XMHS) $yPH]]
-set gOFF [list [draw::gate $d(XMOFF2) $yOFF] [draw::gate $d(XMCB) $yOFF]]
-set gVG  [draw::gate $d(XMOFF1) $yVG]
-set gGA  [list [draw::gate $d(XMIN2) $yGA] [draw::gate $d(XMHG) $yGA]]
+set gPH  [list [mos::gate $d(XMIN) $yPH] [mos::gate $d(XMHS) $yPH]]
+set gOFF [list [mos::gate $d(XMOFF2) $yOFF] [mos::gate $d(XMCB) $yOFF]]
+set gVG  [mos::gate $d(XMOFF1) $yVG]
+set gGA  [list [mos::gate $d(XMIN2) $yGA] [mos::gate $d(XMHG) $yGA]]
 
 # ---- PMOS ----------------------------------------------------------------
-lappend gPH [draw::gate $d(XMIP) $yPH] [draw::gate $d(XMHU) $yPH]
-lappend gGA [draw::gate $d(XMCT) $yGA]
-set gHO [draw::gate $d(XMPASS) $yHO]
-foreach i {XMIP XMHU XMCT} {draw::sd $d($i) 0 $yVDD m1}
-set pOFF [draw::sd $d(XMIP) 1 $yPOFF]
-set pHO  [draw::sd $d(XMHU) 1 $yPHO]
-set pTOP [list [draw::sd $d(XMCT) 1 $yPTOP] [draw::sd $d(XMPASS) 0 $yPTOP]]
-set pGA  [draw::sd $d(XMPASS) 1 $yPGA]
+lappend gPH [mos::gate $d(XMIP) $yPH] [mos::gate $d(XMHU) $yPH]
+lappend gGA [mos::gate $d(XMCT) $yGA]
+set gHO [mos::gate $d(XMPASS) $yHO]
+foreach i {XMIP XMHU XMCT} {mos::sd $d($i) 0 $yVDD m1}
+set pOFF [mos::sd $d(XMIP) 1 $yPOFF]
+set pHO  [mos::sd $d(XMHU) 1 $yPHO]
+set pTOP [list [mos::sd $d(XMCT) 1 $yPTOP] [mos::sd $d(XMPASS) 0 $yPTOP]]
+set pGA  [mos::sd $d(XMPASS) 1 $yPGA]
 set xT [expr {$xTapT + 0.25}]
-draw::via $xT $yPTOP m1 m2
+mos::via $xT $yPTOP m1 m2
 lappend pTOP $xT
 
 # ---- gate tracks -----------------------------------------------------------
 proc span {xs} {return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]}
 lassign [span [concat $gPH 0]] a b
-draw::rect m2 $a [expr {$yPH - 0.15}] [expr {$b + 0.15}] [expr {$yPH + 0.15}]   ;# PHASE, from the left edge
+mos::rect m2 $a [expr {$yPH - 0.15}] [expr {$b + 0.15}] [expr {$yPH + 0.15}]   ;# PHASE, from the left edge
 lassign [span [concat $gOFF $xOFF]] a b
-draw::wire m2 0.3 $a $yOFF $b $yOFF
+mos::wire m2 0.3 $a $yOFF $b $yOFF
 set xVG [expr {$gVG - 1.0}]
-draw::wire m2 0.3 $xVG $yVG $gVG $yVG
+mos::wire m2 0.3 $xVG $yVG $gVG $yVG
 lassign [span [concat $gGA $xGATE $W]] a b
-draw::rect m2 [expr {$a - 0.15}] [expr {$yGA - 0.15}] $b [expr {$yGA + 0.15}]   ;# GATE, to the right edge
-draw::wire m2 0.3 $gHO $yHO $xHOLD $yHO
+mos::rect m2 [expr {$a - 0.15}] [expr {$yGA - 0.15}] $b [expr {$yGA + 0.15}]   ;# GATE, to the right edge
+mos::wire m2 0.3 $gHO $yHO $xHOLD $yHO
 
 # ---- drain tracks above the PMOS row ---------------------------------------
-draw::wire m2 0.3 $xOFF $yPOFF $pOFF $yPOFF
-draw::wire m2 0.3 $pHO $yPHO $xHOLD $yPHO
-draw::wire m2 0.3 $xGATE $yPGA $pGA $yPGA
+mos::wire m2 0.3 $xOFF $yPOFF $pOFF $yPOFF
+mos::wire m2 0.3 $pHO $yPHO $xHOLD $yPHO
+mos::wire m2 0.3 $xGATE $yPGA $pGA $yPGA
 lassign [span $pTOP] a b
-draw::wire m2 0.3 $a $yPTOP $b $yPTOP
+mos::wire m2 0.3 $a $yPTOP $b $yPTOP
 
 # ---- metal 3 risers ------------------------------------------------------
-foreach y [list $yOFF $yPOFF] {draw::via $xOFF $y m2 m3}
-draw::wire m3 0.3 $xOFF $yLOC $xOFF $yPOFF
-foreach y [list $yGA $yPGA] {draw::via $xGATE $y m2 m3}
-draw::wire m3 0.3 $xGATE $yIN $xGATE $yPGA
-foreach y [list $yHO $yPHO] {draw::via $xHOLD $y m2 m3}
-draw::wire m3 0.3 $xHOLD $yLOC $xHOLD $yPHO
-draw::via $xVG $yVG m2 m3
-draw::via $xVG $yVDD m1 m3
-draw::wire m3 0.3 $xVG $yVG $xVG $yVDD
+foreach y [list $yOFF $yPOFF] {mos::via $xOFF $y m2 m3}
+mos::wire m3 0.3 $xOFF $yLOC $xOFF $yPOFF
+foreach y [list $yGA $yPGA] {mos::via $xGATE $y m2 m3}
+mos::wire m3 0.3 $xGATE $yIN $xGATE $yPGA
+foreach y [list $yHO $yPHO] {mos::via $xHOLD $y m2 m3}
+mos::wire m3 0.3 $xHOLD $yLOC $xHOLD $yPHO
+mos::via $xVG $yVG m2 m3
+mos::via $xVG $yVDD m1 m3
+mos::wire m3 0.3 $xVG $yVG $xVG $yVDD
 set xBOT [lindex $xB 1]
-draw::via $xBOT $yBOT m2 m3
-draw::wire m3 0.3 $xBOT $yBOT $xBOT [expr {$yCap + 1.0}]
+mos::via $xBOT $yBOT m2 m3
+mos::wire m3 0.3 $xBOT $yBOT $xBOT [expr {$yCap + 1.0}]
 
 # ---- boost capacitor: top plate TOP on metal 4, bottom BOTTOM on metal 3 --
-set d(XCB) [draw::place sky130_fd_pr__cap_mim_m3_1 XCB 0.2 $yCap {w 16 l 16}]
+set d(XCB) [mos::place sky130_fd_pr__cap_mim_m3_1 XCB 0.2 $yCap {w 16 l 16}]
 set xTT [lindex $pTOP 0]
-draw::via $xTT $yPTOP m2 m4
-draw::wire m4 0.5 $xTT $yPTOP $xTT [expr {$yCap + 1.5}]
+mos::via $xTT $yPTOP m2 m4
+mos::wire m4 0.5 $xTT $yPTOP $xTT [expr {$yCap + 1.5}]
 
 # ---- ports ---------------------------------------------------------------
-draw::pin VSS  m1 0.06 $yVSS
-draw::pin VDD  m1 0.06 $yVDD
-draw::pin PHASE m2 0.2 $yPH
-draw::pin GATE m2 [expr {$W - 0.2}] $yGA
-draw::pin IN   m2 [expr {$W - 0.2}] $yIN
+mos::pin VSS  m1 0.06 $yVSS
+mos::pin VDD  m1 0.06 $yVDD
+mos::pin PHASE m2 0.2 $yPH
+mos::pin GATE m2 [expr {$W - 0.2}] $yGA
+mos::pin IN   m2 [expr {$W - 0.2}] $yIN
 
 select top cell
-puts "astep_bootstrap: [draw::size] um"
+puts "astep_bootstrap: [mos::size] um"
 writeall force
 gds write astep_bootstrap.gds
 quit -noprompt

@@ -9,7 +9,7 @@
 # loads and second stage, VDD rail. Metal 1 runs vertical, metal 2
 # horizontal, metal 3 vertical; metal 4 reaches the top plates.
 
-source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] draw_mos.tcl]
 
 drc off
 snap internal
@@ -39,7 +39,7 @@ proc row {units y gap} {
     # first pass at a far place for widths
     foreach u $units {
         lassign $u inst gen p
-        set d [draw::place $gen $inst 0 -200 $p]
+        set d [mos::place $gen $inst 0 -200 $p]
         lassign [dict get $d bbox] a - c
         set w [expr {$w + $c - $a}]
         delete_inst $inst
@@ -49,7 +49,7 @@ proc row {units y gap} {
     set out [dict create]
     foreach u $units {
         lassign $u inst gen p
-        set d [draw::place $gen $inst $x $y $p]
+        set d [mos::place $gen $inst $x $y $p]
         dict set out $inst $d
         set x [expr {[lindex [dict get $d bbox] 2] + $gap}]
     }
@@ -70,7 +70,7 @@ proc top_of {devs} {
 
 # strips of one MOS, split by parity: even are sources
 proc strips {dev parity} {
-    set n [llength [dict get [draw::mos_pins $dev] sd]]
+    set n [llength [dict get [mos::mos_pins $dev] sd]]
     set out {}
     for {set j $parity} {$j < $n} {incr j 2} {lappend out $j}
     return $out
@@ -93,7 +93,7 @@ set yCMFB 0.95
 # ---- row 1: output NMOS, ABBA, switches at the ends ----------------------------
 set r1 [row [list [u XMXA $nUX] [u XM6A_1 $nU6] [u XM6B_1 $nU6] [u XM6B_2 $nU6] \
                   [u XM6A_2 $nU6] [u XMXB $nUX]] 1.3 0.6]
-lassign [draw::strip [dict get $r1 XM6A_1] 0] - yd1 yu1
+lassign [mos::strip [dict get $r1 XM6A_1] 0] - yd1 yu1
 set yOUTP1  [expr {$yd1 + 1.2}]
 set yOUTN1  [expr {$yd1 + 2.4}]
 set yEXTRA  [expr {$yd1 + 3.6}]
@@ -101,7 +101,7 @@ set yR12    [expr {[top_of $r1] + 0.5}]
 
 # ---- row 2: bleeds and tail -------------------------------------------------
 set r2 [row [list [u XMBA $nUB] [u XMT $nUT] [u XMBB $nUB]] [expr {$yR12 + 0.5}] 1.0]
-lassign [draw::strip [dict get $r2 XMT] 0] - yd2 yu2
+lassign [mos::strip [dict get $r2 XMT] 0] - yd2 yu2
 set yFN2   [expr {$yd2 + 0.8}]
 set yTAIL2 [expr {$yd2 + 2.2}]
 set yNB    [expr {[top_of $r2] + 0.45}]
@@ -112,7 +112,7 @@ set units [list [u XDL $nUD]]
 foreach s {A B B A A B B A} n {1 1 2 2 3 3 4 4} {lappend units [u XM1${s}_$n $nU1]}
 lappend units [u XDR $nUD]
 set r3 [row $units [expr {$yR3 + 0.5}] 0.6]
-lassign [draw::strip [dict get $r3 XM1A_1] 0] - yd3 yu3
+lassign [mos::strip [dict get $r3 XM1A_1] 0] - yd3 yu3
 set yTAIL3 [expr {$yd3 + 1.0}]
 set yFN3   [expr {$yd3 + 2.3}]
 set yFP3   [expr {$yd3 + 3.6}]
@@ -128,8 +128,8 @@ set yGFP  [expr {$yGFN + 0.6}]
 set r4 [row [list [u XM5B_1 $pU5] [u XM5A_1 $pU5] [u XM3A_1 $pU3] [u XM3B_1 $pU3] \
                   [u XM3B_2 $pU3] [u XM3A_2 $pU3] [u XM5A_2 $pU5] [u XM5B_2 $pU5]] \
             [expr {$yGFP + 0.45}] 0.3]
-lassign [draw::strip [dict get $r4 XM3A_1] 0] - yd4 yu4
-lassign [draw::strip [dict get $r4 XM5A_1] 0] - - yu5
+lassign [mos::strip [dict get $r4 XM3A_1] 0] - yd4 yu4
+lassign [mos::strip [dict get $r4 XM5A_1] 0] - - yu5
 set yFN4   [expr {$yd4 + 0.8}]
 set yFP4   [expr {$yd4 + 1.7}]
 set yOUTP4 [expr {$yd4 + 2.6}]
@@ -139,117 +139,117 @@ set yVDD   [expr {$yu5 + 0.7}]
 # ---- rails and wells ------------------------------------------------------
 set xL [expr {$xT0 - 0.6}]                  ;# VSS ties at the block's sides
 set xR [mx $xL]
-draw::tap p $xT0 [expr {$yR12 - 0.25}] [mx $xT0] [expr {$yR12 + 0.25}]
-draw::tap p $xT0 [expr {$yR3 - 0.25}] [mx $xT0] [expr {$yR3 + 0.25}]
-foreach x [list $xL $xR] {draw::wire m1 0.5 $x $yR12 $x $yR3}
-draw::wire m1 0.5 $xL $yR12 $xR $yR12
-draw::wire m1 0.5 $xL $yR3 $xR $yR3
+mos::tap p $xT0 [expr {$yR12 - 0.25}] [mx $xT0] [expr {$yR12 + 0.25}]
+mos::tap p $xT0 [expr {$yR3 - 0.25}] [mx $xT0] [expr {$yR3 + 0.25}]
+foreach x [list $xL $xR] {mos::wire m1 0.5 $x $yR12 $x $yR3}
+mos::wire m1 0.5 $xL $yR12 $xR $yR12
+mos::wire m1 0.5 $xL $yR3 $xR $yR3
 set xP0 [expr {[lindex [dict get $r4 XM5B_1 bbox] 0] - 0.3}]
-draw::rect nwell $xP0 [lindex [dict get $r4 XM5B_1 bbox] 1] [mx $xP0] [expr {$yVDD + 0.55}]
-draw::tap n [expr {$xP0 + 0.3}] [expr {$yVDD - 0.25}] [mx [expr {$xP0 + 0.3}]] [expr {$yVDD + 0.25}]
+mos::rect nwell $xP0 [lindex [dict get $r4 XM5B_1 bbox] 1] [mx $xP0] [expr {$yVDD + 0.55}]
+mos::tap n [expr {$xP0 + 0.3}] [expr {$yVDD - 0.25}] [mx [expr {$xP0 + 0.3}]] [expr {$yVDD + 0.25}]
 
 # ---- row 1 ---------------------------------------------------------------------
 foreach u {XM6A_1 XM6B_1 XM6B_2 XM6A_2} {
     set d [dict get $r1 $u]
-    foreach j [strips $d 0] {draw::sd $d $j $yR12 m1}
+    foreach j [strips $d 0] {mos::sd $d $j $yR12 m1}
     set y [expr {[string match XM6A* $u] ? $yOUTP1 : $yOUTN1}]
-    foreach j [strips $d 1] {draw::sd $d $j $y}
-    draw::gate $d $yCMFB
+    foreach j [strips $d 1] {mos::sd $d $j $y}
+    mos::gate $d $yCMFB
 }
-set gX [list [draw::gate [dict get $r1 XMXA] $yCOMP] [draw::gate [dict get $r1 XMXB] $yCOMP]]
-set xXA [draw::sd [dict get $r1 XMXA] 0 $yEXTRA]
-draw::sd [dict get $r1 XMXA] 1 $yOUTP1
-draw::sd [dict get $r1 XMXB] 0 $yOUTN1
-set xXB [draw::sd [dict get $r1 XMXB] 1 $yEXTRA]
-set xg6 [lindex [dict get [draw::mos_pins [dict get $r1 XM6A_2]] gate] end 2]
-draw::wire m2 0.4 $xO $yOUTP1 [lindex [draw::strip [dict get $r1 XM6A_2] 7] 0] $yOUTP1
-draw::wire m2 0.4 [lindex [draw::strip [dict get $r1 XM6B_1] 1] 0] $yOUTN1 [mx $xO] $yOUTN1
-draw::wire m2 0.4 $xE $yEXTRA $xXA $yEXTRA
-draw::wire m2 0.4 $xXB $yEXTRA [mx $xE] $yEXTRA
-draw::wire m2 0.3 $xT0 $yCMFB $xg6 $yCMFB
-draw::wire m2 0.3 [lindex $gX 0] $yCOMP [mx $xT0] $yCOMP
+set gX [list [mos::gate [dict get $r1 XMXA] $yCOMP] [mos::gate [dict get $r1 XMXB] $yCOMP]]
+set xXA [mos::sd [dict get $r1 XMXA] 0 $yEXTRA]
+mos::sd [dict get $r1 XMXA] 1 $yOUTP1
+mos::sd [dict get $r1 XMXB] 0 $yOUTN1
+set xXB [mos::sd [dict get $r1 XMXB] 1 $yEXTRA]
+set xg6 [lindex [dict get [mos::mos_pins [dict get $r1 XM6A_2]] gate] end 2]
+mos::wire m2 0.4 $xO $yOUTP1 [lindex [mos::strip [dict get $r1 XM6A_2] 7] 0] $yOUTP1
+mos::wire m2 0.4 [lindex [mos::strip [dict get $r1 XM6B_1] 1] 0] $yOUTN1 [mx $xO] $yOUTN1
+mos::wire m2 0.4 $xE $yEXTRA $xXA $yEXTRA
+mos::wire m2 0.4 $xXB $yEXTRA [mx $xE] $yEXTRA
+mos::wire m2 0.3 $xT0 $yCMFB $xg6 $yCMFB
+mos::wire m2 0.3 [lindex $gX 0] $yCOMP [mx $xT0] $yCOMP
 
 # ---- row 2 ---------------------------------------------------------------------
 set d [dict get $r2 XMT]
-foreach j [strips $d 0] {draw::sd $d $j $yR12 m1}
-foreach j [strips $d 1] {draw::sd $d $j $yTAIL2}
-lassign [draw::strip $d 1] xt1
-lassign [draw::strip $d end-1] xt2
-draw::wire m2 0.4 $xt1 $yTAIL2 $xt2 $yTAIL2
-draw::gate $d $yNB
-draw::sd [dict get $r2 XMBA] 0 $yR12 m1
-draw::sd [dict get $r2 XMBA] 1 $yFN2
-draw::sd [dict get $r2 XMBB] 1 $yR12 m1
-draw::sd [dict get $r2 XMBB] 0 $yFN2
-draw::gate [dict get $r2 XMBA] $yNB
-set gB [draw::gate [dict get $r2 XMBB] $yNB]
-draw::wire m2 0.4 $xF $yFN2 [lindex [draw::strip [dict get $r2 XMBA] 1] 0] $yFN2
-draw::wire m2 0.4 [lindex [draw::strip [dict get $r2 XMBB] 0] 0] $yFN2 [mx $xF] $yFN2
-draw::wire m2 0.3 $xT0 $yNB $gB $yNB
+foreach j [strips $d 0] {mos::sd $d $j $yR12 m1}
+foreach j [strips $d 1] {mos::sd $d $j $yTAIL2}
+lassign [mos::strip $d 1] xt1
+lassign [mos::strip $d end-1] xt2
+mos::wire m2 0.4 $xt1 $yTAIL2 $xt2 $yTAIL2
+mos::gate $d $yNB
+mos::sd [dict get $r2 XMBA] 0 $yR12 m1
+mos::sd [dict get $r2 XMBA] 1 $yFN2
+mos::sd [dict get $r2 XMBB] 1 $yR12 m1
+mos::sd [dict get $r2 XMBB] 0 $yFN2
+mos::gate [dict get $r2 XMBA] $yNB
+set gB [mos::gate [dict get $r2 XMBB] $yNB]
+mos::wire m2 0.4 $xF $yFN2 [lindex [mos::strip [dict get $r2 XMBA] 1] 0] $yFN2
+mos::wire m2 0.4 [lindex [mos::strip [dict get $r2 XMBB] 0] 0] $yFN2 [mx $xF] $yFN2
+mos::wire m2 0.3 $xT0 $yNB $gB $yNB
 
 # ---- row 3 ---------------------------------------------------------------------
 dict for {u d} $r3 {
     if {$u in {XDL XDR}} {
         # dummy: every terminal on VSS, gate strap joined to its outer strip
-        foreach j [list 0 1 2] {draw::sd $d $j $yR3 m1}
+        foreach j [list 0 1 2] {mos::sd $d $j $yR3 m1}
         set j [expr {$u eq "XDL" ? 0 : 2}]
-        lassign [draw::strip $d $j] x - ytop
-        lassign [dict get [draw::mos_pins $d] gate] g0 g1
+        lassign [mos::strip $d $j] x - ytop
+        lassign [dict get [mos::mos_pins $d] gate] g0 g1
         set ya [expr {[lindex $g0 1] - 0.03}]
         set yb [expr {[lindex $g0 3] + 0.03}]
-        draw::rect m1 [expr {min($x - 0.115, [lindex $g0 0])}] $ya [expr {max($x + 0.115, [lindex $g1 2])}] $yb
-        draw::rect m1 [expr {$x - 0.115}] $ytop [expr {$x + 0.115}] $yb
+        mos::rect m1 [expr {min($x - 0.115, [lindex $g0 0])}] $ya [expr {max($x + 0.115, [lindex $g1 2])}] $yb
+        mos::rect m1 [expr {$x - 0.115}] $ytop [expr {$x + 0.115}] $yb
         continue
     }
     set a [string match XM1A* $u]
-    foreach j [strips $d 0] {draw::sd $d $j $yTAIL3}
-    foreach j [strips $d 1] {draw::sd $d $j [expr {$a ? $yFN3 : $yFP3}]}
-    draw::gate $d [expr {$a ? $yINP : $yINN}]
+    foreach j [strips $d 0] {mos::sd $d $j $yTAIL3}
+    foreach j [strips $d 1] {mos::sd $d $j [expr {$a ? $yFN3 : $yFP3}]}
+    mos::gate $d [expr {$a ? $yINP : $yINN}]
 }
-set x1 [lindex [draw::strip [dict get $r3 XM1A_1] 0] 0]
-set x2 [lindex [draw::strip [dict get $r3 XM1A_4] 4] 0]
-draw::wire m2 0.4 $x1 $yTAIL3 $x2 $yTAIL3
-draw::wire m2 0.4 $xF $yFN3 [lindex [draw::strip [dict get $r3 XM1A_4] 3] 0] $yFN3
-draw::wire m2 0.4 [lindex [draw::strip [dict get $r3 XM1B_1] 1] 0] $yFP3 [mx $xF] $yFP3
-set gA [dict get [draw::mos_pins [dict get $r3 XM1A_4]] gate]
-set gB [dict get [draw::mos_pins [dict get $r3 XM1B_1]] gate]
-draw::wire m2 0.3 $xT0 $yINP [lindex $gA end 2] $yINP
-draw::wire m2 0.3 [lindex $gB 0 0] $yINN [mx $xT0] $yINN
+set x1 [lindex [mos::strip [dict get $r3 XM1A_1] 0] 0]
+set x2 [lindex [mos::strip [dict get $r3 XM1A_4] 4] 0]
+mos::wire m2 0.4 $x1 $yTAIL3 $x2 $yTAIL3
+mos::wire m2 0.4 $xF $yFN3 [lindex [mos::strip [dict get $r3 XM1A_4] 3] 0] $yFN3
+mos::wire m2 0.4 [lindex [mos::strip [dict get $r3 XM1B_1] 1] 0] $yFP3 [mx $xF] $yFP3
+set gA [dict get [mos::mos_pins [dict get $r3 XM1A_4]] gate]
+set gB [dict get [mos::mos_pins [dict get $r3 XM1B_1]] gate]
+mos::wire m2 0.3 $xT0 $yINP [lindex $gA end 2] $yINP
+mos::wire m2 0.3 [lindex $gB 0 0] $yINN [mx $xT0] $yINN
 
 # ---- row 4 ---------------------------------------------------------------------
 dict for {u d} $r4 {
-    foreach j [strips $d 0] {draw::sd $d $j $yVDD m1}
+    foreach j [strips $d 0] {mos::sd $d $j $yVDD m1}
     switch -glob $u {
         XM3A* {set yd $yFN4;   set yg $ySEN}
         XM3B* {set yd $yFP4;   set yg $ySEN}
         XM5A* {set yd $yOUTP4; set yg $yGFN}
         XM5B* {set yd $yOUTN4; set yg $yGFP}
     }
-    foreach j [strips $d 1] {draw::sd $d $j $yd}
-    draw::gate $d $yg
+    foreach j [strips $d 1] {mos::sd $d $j $yd}
+    mos::gate $d $yg
 }
-proc sdx {devs u j} {return [lindex [draw::strip [dict get $devs $u] $j] 0]}
-draw::wire m2 0.4 $xF $yFN4 [sdx $r4 XM3A_2 1] $yFN4
-draw::wire m2 0.4 [sdx $r4 XM3B_1 1] $yFP4 [mx $xF] $yFP4
-draw::wire m2 0.4 $xO $yOUTP4 [sdx $r4 XM5A_2 3] $yOUTP4
-draw::wire m2 0.4 [sdx $r4 XM5B_1 1] $yOUTN4 [mx $xO] $yOUTN4
-set g3a [dict get [draw::mos_pins [dict get $r4 XM3A_1]] gate]
-set g3b [dict get [draw::mos_pins [dict get $r4 XM3A_2]] gate]
-draw::wire m2 0.3 [lindex $g3a 0 0] $ySEN [lindex $g3b end 2] $ySEN
-set g5 [dict get [draw::mos_pins [dict get $r4 XM5A_2]] gate]
-draw::wire m2 0.3 $xF $yGFN [lindex $g5 end 2] $yGFN
-set g5 [dict get [draw::mos_pins [dict get $r4 XM5B_1]] gate]
-draw::wire m2 0.3 [lindex $g5 0 0] $yGFP [mx $xF] $yGFP
+proc sdx {devs u j} {return [lindex [mos::strip [dict get $devs $u] $j] 0]}
+mos::wire m2 0.4 $xF $yFN4 [sdx $r4 XM3A_2 1] $yFN4
+mos::wire m2 0.4 [sdx $r4 XM3B_1 1] $yFP4 [mx $xF] $yFP4
+mos::wire m2 0.4 $xO $yOUTP4 [sdx $r4 XM5A_2 3] $yOUTP4
+mos::wire m2 0.4 [sdx $r4 XM5B_1 1] $yOUTN4 [mx $xO] $yOUTN4
+set g3a [dict get [mos::mos_pins [dict get $r4 XM3A_1]] gate]
+set g3b [dict get [mos::mos_pins [dict get $r4 XM3A_2]] gate]
+mos::wire m2 0.3 [lindex $g3a 0 0] $ySEN [lindex $g3b end 2] $ySEN
+set g5 [dict get [mos::mos_pins [dict get $r4 XM5A_2]] gate]
+mos::wire m2 0.3 $xF $yGFN [lindex $g5 end 2] $yGFN
+set g5 [dict get [mos::mos_pins [dict get $r4 XM5B_1]] gate]
+mos::wire m2 0.3 [lindex $g5 0 0] $yGFP [mx $xF] $yGFP
 
 # ---- tail and sense risers on the axis -------------------------------------------
-draw::via $xC $yTAIL2 m2 m3
-draw::via $xC $yTAIL3 m2 m3
-draw::wire m3 0.4 $xC $yTAIL2 $xC $yTAIL3
+mos::via $xC $yTAIL2 m2 m3
+mos::via $xC $yTAIL3 m2 m3
+mos::wire m3 0.4 $xC $yTAIL2 $xC $yTAIL3
 
 # ---- sense resistors: ten 40 um segments, A left, B right, SENSE between -----------
 set yRS [expr {$yVDD + 1.5}]
-set rs [draw::place sky130_fd_pr__res_high_po_0p35 XRS [expr {$xC - 3.91}] $yRS {l 40 nx 10 guard 0}]
-set cts [draw::layer_rects $rs xpolycontact]
+set rs [mos::place sky130_fd_pr__res_high_po_0p35 XRS [expr {$xC - 3.91}] $yRS {l 40 nx 10 guard 0}]
+set cts [mos::layer_rects $rs xpolycontact]
 set segs {}
 foreach {a b} $cts {
     # bottom and top contact of one segment, centre x and y
@@ -261,36 +261,36 @@ proc jumper {s1 s2 end} {
     lassign $s1 x1 yb yt
     lassign $s2 x2
     set y [expr {$end eq "top" ? $yt : $yb}]
-    draw::rect m1 [expr {$x1 - 0.125}] [expr {$y - 0.2}] [expr {$x2 + 0.125}] [expr {$y + 0.2}]
+    mos::rect m1 [expr {$x1 - 0.125}] [expr {$y - 0.2}] [expr {$x2 + 0.125}] [expr {$y + 0.2}]
 }
 foreach {i k end} {0 1 bot 1 2 top 2 3 bot 3 4 top 4 5 bot 5 6 top 6 7 bot 7 8 top 8 9 bot} {
     jumper [lindex $segs $i] [lindex $segs $k] $end
 }
 set ySENr [lindex $segs 4 1]
-draw::via $xC $ySENr m1 m3
-draw::via $xC $ySEN m2 m3
-draw::wire m3 0.4 $xC $ySEN $xC $ySENr
+mos::via $xC $ySENr m1 m3
+mos::via $xC $ySEN m2 m3
+mos::wire m3 0.4 $xC $ySEN $xC $ySENr
 lassign [lindex $segs 0] xs0 - yst
-draw::via $xs0 $yst m1 m2
-draw::wire m2 0.4 $xF $yst $xs0 $yst
+mos::via $xs0 $yst m1 m2
+mos::wire m2 0.4 $xF $yst $xs0 $yst
 lassign [lindex $segs 9] xs9
-draw::via $xs9 $yst m1 m2
-draw::wire m2 0.4 $xs9 $yst [mx $xF] $yst
+mos::via $xs9 $yst m1 m2
+mos::wire m2 0.4 $xs9 $yst [mx $xF] $yst
 
 # ---- capacitors: Miller at the bottom, extra above ---------------------------------
 # Each capacitor brings its bottom plate up to metal 4 on one side; that
 # side faces the risers, so B is mirrored. Top plates are reached from
 # above and below on metal 4; no metal 3 comes near a plate.
 set yCX 17.7
-set c(CCA) [draw::place $mim XCCA $xCapA 0 {w 15.7 l 15.7}]
-set c(CXA) [draw::place $mim XCXA [expr {$xCapA + 0.04}] $yCX \
+set c(CCA) [mos::place $mim XCCA $xCapA 0 {w 15.7 l 15.7}]
+set c(CXA) [mos::place $mim XCXA [expr {$xCapA + 0.04}] $yCX \
                 {w 15.66 l 15.66 nx 1 ny 4 tconnect 1 bconnect 1}]
 set xCapB [mx [expr {$xCapA + 17.56}]]
-set c(CCB) [draw::place $mim XCCB $xCapB 0 {w 15.7 l 15.7} 1]
-set c(CXB) [draw::place $mim XCXB $xCapB $yCX {w 15.66 l 15.66 nx 1 ny 4 tconnect 1 bconnect 1} 1]
+set c(CCB) [mos::place $mim XCCB $xCapB 0 {w 15.7 l 15.7} 1]
+set c(CXB) [mos::place $mim XCXB $xCapB $yCX {w 15.66 l 15.66 nx 1 ny 4 tconnect 1 bconnect 1} 1]
 set yCXtop [lindex [dict get $c(CXA) bbox] 3]
 proc strip_x {cap} {
-    lassign [lindex [draw::layer_rects $cap via3] 0] a - c
+    lassign [lindex [mos::layer_rects $cap via3] 0] a - c
     return [expr {($a + $c) / 2.0}]
 }
 set xBotC [strip_x $c(CCA)]                 ;# bottom plate strips
@@ -302,7 +302,7 @@ set yXZ   [expr {$yCXtop + 0.6}]            ;# EXTRAZA, above the extra ones
 
 # ---- compensation resistors and the A-side risers; B mirrors ---------------------
 proc ends {res} {
-    lassign [draw::layer_rects $res xpolycontact] a b
+    lassign [mos::layer_rects $res xpolycontact] a b
     return [list [expr {([lindex $a 0] + [lindex $a 2]) / 2.0}] \
                  [expr {([lindex $a 1] + [lindex $a 3]) / 2.0}] \
                  [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]]
@@ -317,68 +317,69 @@ foreach side {A B} {
         lassign [list $yOUTN1 $yOUTN4 $yFP3 $yGFP $yFP4] yO1 yO4 yF3 yGF yF4
     }
     # XRZ with ZEROA on top, XRX with EXTRAZA on top
-    set rz [draw::place sky130_fd_pr__res_high_po_1p41 XRZ$side [sx $xRes] 0 {l 3.5 guard 0}]
+    set rz [mos::place sky130_fd_pr__res_high_po_1p41 XRZ$side [sx $xRes] 0 {l 3.5 guard 0}]
     lassign [ends $rz] - yb yt
     delete_inst XRZ$side
     set y0 [expr {$yZ - ($yt - $yb) - 1.08}]
-    set rz [draw::place sky130_fd_pr__res_high_po_1p41 XRZ$side \
+    set rz [mos::place sky130_fd_pr__res_high_po_1p41 XRZ$side \
                 [expr {$side eq "A" ? $xRes : [mx [expr {$xRes + 1.41}]]}] $y0 {l 3.5 guard 0}]
-    set rx [draw::place sky130_fd_pr__res_high_po_1p41 XRX$side \
+    set rx [mos::place sky130_fd_pr__res_high_po_1p41 XRX$side \
                 [expr {$side eq "A" ? $xRes : [mx [expr {$xRes + 1.41}]]}] 0 {l 5 guard 0}]
     lassign [ends $rx] - yb yt
     delete_inst XRX$side
     set y0 [expr {$yXZ - ($yt - $yb) - 1.08}]
-    set rx [draw::place sky130_fd_pr__res_high_po_1p41 XRX$side \
+    set rx [mos::place sky130_fd_pr__res_high_po_1p41 XRX$side \
                 [expr {$side eq "A" ? $xRes : [mx [expr {$xRes + 1.41}]]}] $y0 {l 5 guard 0}]
     # OUTP riser, bottom plate of the Miller capacitor
-    draw::via [sx $xO] $yO1 m2 m4
-    draw::via [sx $xO] $yO4 m2 m3
-    draw::wire m3 0.4 [sx $xO] $yO1 [sx $xO] $yO4
-    draw::wire m4 0.5 [sx $xBotC] $yO1 [sx $xO] $yO1
+    mos::via [sx $xO] $yO1 m2 m4
+    mos::via [sx $xO] $yO4 m2 m3
+    mos::wire m3 0.4 [sx $xO] $yO1 [sx $xO] $yO4
+    mos::wire m4 0.5 [sx $xBotC] $yO1 [sx $xO] $yO1
     # EXTRAA riser, bottom plates of the extra capacitors
-    draw::via [sx $xE] $yEXTRA m2 m3
-    draw::via [sx $xE] $yXA m3 m4
-    draw::wire m3 0.4 [sx $xE] $yEXTRA [sx $xE] $yXA
-    draw::wire m4 0.5 [sx $xBotX] $yXA [sx $xE] $yXA
+    mos::via [sx $xE] $yEXTRA m2 m3
+    mos::via [sx $xE] $yXA m3 m4
+    mos::wire m3 0.4 [sx $xE] $yEXTRA [sx $xE] $yXA
+    mos::wire m4 0.5 [sx $xBotX] $yXA [sx $xE] $yXA
     # ZEROA: top plate of the Miller capacitor, from above
     lassign [ends $rz] x yb yt
-    draw::via $x $yt m1 m4
-    draw::wire m4 0.4 [sx $xTopC] $yZ $x $yZ
-    draw::wire m4 0.4 [sx $xTopC] $yZ [sx $xTopC] [expr {$yZ - 1.5}]
-    draw::via $x $yb m1 m2
-    draw::wire m2 0.4 $x $yb [sx $xF] $yb
-    draw::via [sx $xF] $yb m2 m3
+    mos::via $x $yt m1 m4
+    mos::wire m4 0.4 [sx $xTopC] $yZ $x $yZ
+    mos::wire m4 0.4 [sx $xTopC] $yZ [sx $xTopC] [expr {$yZ - 1.5}]
+    mos::via $x $yb m1 m2
+    mos::wire m2 0.4 $x $yb [sx $xF] $yb
+    mos::via [sx $xF] $yb m2 m3
     set yFlo [expr {min($yb, $yFN2)}]
     # EXTRAZA: top plates of the extra capacitors, from above
     lassign [ends $rx] x yb yt
-    draw::via $x $yt m1 m4
-    draw::wire m4 0.4 [sx $xTopX] $yXZ $x $yXZ
-    draw::wire m4 0.4 [sx $xTopX] $yXZ [sx $xTopX] [expr {$yXZ - 1.0}]
-    draw::via $x $yb m1 m2
-    draw::wire m2 0.4 $x $yb [sx $xF] $yb
-    draw::via [sx $xF] $yb m2 m3
+    mos::via $x $yt m1 m4
+    mos::wire m4 0.4 [sx $xTopX] $yXZ $x $yXZ
+    mos::wire m4 0.4 [sx $xTopX] $yXZ [sx $xTopX] [expr {$yXZ - 1.0}]
+    mos::via $x $yb m1 m2
+    mos::wire m2 0.4 $x $yb [sx $xF] $yb
+    mos::via [sx $xF] $yb m2 m3
     # FIRSTN riser
-    foreach y [list $yFN2 $yF3 $yGF $yF4 $yst] {draw::via [sx $xF] $y m2 m3}
-    draw::wire m3 0.4 [sx $xF] $yFlo [sx $xF] $yb
+    foreach y [list $yFN2 $yF3 $yGF $yF4 $yst] {mos::via [sx $xF] $y m2 m3}
+    mos::wire m3 0.4 [sx $xF] $yFlo [sx $xF] $yb
 }
 
 # ---- ports -----------------------------------------------------------------
-draw::pin VSS  m1 [expr {$xL - 0.1}] $yR12
-draw::pin VDD  m1 [expr {$xP0 + 0.4}] $yVDD
-draw::pin INP  m2 [expr {$xT0 + 0.2}] $yINP
-draw::pin INN  m2 [mx [expr {$xT0 + 0.2}]] $yINN
-draw::pin CMFB m2 [expr {$xT0 + 0.2}] $yCMFB
-draw::pin COMP m2 [mx [expr {$xT0 + 0.2}]] $yCOMP
-draw::pin NB   m2 [expr {$xT0 + 0.2}] $yNB
+mos::pin VSS  m1 [expr {$xL - 0.1}] $yR12
+mos::pin VDD  m1 [expr {$xP0 + 0.4}] $yVDD
+mos::pin INP  m2 [expr {$xT0 + 0.2}] $yINP
+mos::pin INN  m2 [mx [expr {$xT0 + 0.2}]] $yINN
+mos::pin CMFB m2 [expr {$xT0 + 0.2}] $yCMFB
+mos::pin COMP m2 [mx [expr {$xT0 + 0.2}]] $yCOMP
+mos::pin NB   m2 [expr {$xT0 + 0.2}] $yNB
 # PB is unused inside; a stub beside NB keeps the bias pins together
 set yPB [expr {$yNB - 0.6}]
-draw::wire m2 0.3 $xT0 $yPB [expr {$xT0 + 1.0}] $yPB
-draw::pin PB   m2 [expr {$xT0 + 0.2}] $yPB
-draw::pin OUTP m3 $xO [expr {$yOUTP1 + 1.0}]
-draw::pin OUTN m3 [mx $xO] [expr {$yOUTN1 + 1.0}]
+mos::wire m2 0.3 $xT0 $yPB [expr {$xT0 + 1.0}] $yPB
+mos::pin PB   m2 [expr {$xT0 + 0.2}] $yPB
+mos::pin OUTP m3 $xO [expr {$yOUTP1 + 1.0}]
+mos::pin OUTN m3 [mx $xO] [expr {$yOUTN1 + 1.0}]
+mos::pin SENSE m3 $xC [expr {($ySEN + $ySENr) / 2.0}]
 
 select top cell
-puts "astep_ota: [draw::size] um"
+puts "astep_ota: [mos::size] um"
 writeall force
 gds write astep_ota.gds
 quit -noprompt

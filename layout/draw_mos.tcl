@@ -1,11 +1,11 @@
 # ----------------------------------------------------------------------
-# draw.tcl  generic Magic drawing procedures for astep layout
+# draw_mos.tcl  Magic drawing procedures for the residue core: kit devices, wires, vias
 # ----------------------------------------------------------------------
 #
 # Coordinates are in um. Magic's sky130A grid is 0.005 um (magscale 1 2),
 # so every coordinate is rounded to that grid before painting.
 
-namespace eval draw {
+namespace eval mos {
     variable grid 200
     # Magic layer names
     variable layer
@@ -22,17 +22,17 @@ namespace eval draw {
 
 # ---- grid and paint ---------------------------------------------------
 
-proc draw::i {um} {
+proc mos::i {um} {
     variable grid
     return [expr {int(round($um * $grid))}]
 }
 
-proc draw::area {x1 y1 x2 y2} {
+proc mos::area {x1 y1 x2 y2} {
     ::magic::box values [i [expr {min($x1,$x2)}]] [i [expr {min($y1,$y2)}]] \
                  [i [expr {max($x1,$x2)}]] [i [expr {max($y1,$y2)}]]
 }
 
-proc draw::rect {lay x1 y1 x2 y2} {
+proc mos::rect {lay x1 y1 x2 y2} {
     variable layer
     if {[info exists layer($lay)]} {set lay $layer($lay)}
     area $x1 $y1 $x2 $y2
@@ -40,7 +40,7 @@ proc draw::rect {lay x1 y1 x2 y2} {
 }
 
 # Straight wire between two points on one axis, square ends.
-proc draw::wire {lay w x1 y1 x2 y2} {
+proc mos::wire {lay w x1 y1 x2 y2} {
     set h [expr {$w / 2.0}]
     if {$y1 == $y2} {
         rect $lay [expr {min($x1,$x2) - $h}] [expr {$y1 - $h}] \
@@ -49,12 +49,12 @@ proc draw::wire {lay w x1 y1 x2 y2} {
         rect $lay [expr {$x1 - $h}] [expr {min($y1,$y2) - $h}] \
                   [expr {$x1 + $h}] [expr {max($y1,$y2) + $h}]
     } else {
-        error "draw::wire: $x1 $y1 to $x2 $y2 is not straight"
+        error "mos::wire: $x1 $y1 to $x2 $y2 is not straight"
     }
 }
 
 # Wire along a list of points x1 y1 x2 y2 ...
-proc draw::path {lay w pts} {
+proc mos::path {lay w pts} {
     foreach {x1 y1} [lrange $pts 0 end-2] {x2 y2} [lrange $pts 2 end] {
         if {$x2 eq ""} break
         wire $lay $w $x1 $y1 $x2 $y2
@@ -63,7 +63,7 @@ proc draw::path {lay w pts} {
 
 # Via stack centred on x y from layer lo up to layer hi. A tile larger
 # than one cut (dx, dy) gets an array of cuts from Magic.
-proc draw::via {x y lo hi {dx 0} {dy 0}} {
+proc mos::via {x y lo hi {dx 0} {dy 0}} {
     variable via
     variable above
     variable pad
@@ -84,14 +84,14 @@ proc draw::via {x y lo hi {dx 0} {dy 0}} {
 }
 
 # Size of the selection's bounding box, "W x H" in um.
-proc draw::size {} {
+proc mos::size {} {
     variable grid
     lassign [::magic::box values] a b c d
     return [format "%.2f x %.2f" [expr {($c - $a) / double($grid)}] [expr {($d - $b) / double($grid)}]]
 }
 
 # Port label on metal at x y.
-proc draw::pin {name lay x y} {
+proc mos::pin {name lay x y} {
     variable layer
     area $x $y $x $y
     label $name c $layer($lay)
@@ -101,7 +101,7 @@ proc draw::pin {name lay x y} {
 # ---- generated devices -------------------------------------------------
 
 # Rectangles of every layer of a written .mag, in the cell's own um.
-proc draw::mag_rects {file} {
+proc mos::mag_rects {file} {
     set f [open $file]
     set unit 0.01
     set layers [dict create]
@@ -122,7 +122,7 @@ proc draw::mag_rects {file} {
 # Place a kit generator's device with its bounding box's lower left at
 # x y, mirrored left to right if flip. Returns a dict: cell, bbox, and
 # rects by layer in this cell's um.
-proc draw::place {gen inst x y params {flip 0}} {
+proc mos::place {gen inst x y params {flip 0}} {
     variable grid
     area $x $y $x $y
     magic::gencell sky130::$gen $inst {*}[dict merge [sky130::${gen}_defaults] $params]
@@ -164,14 +164,14 @@ proc draw::place {gen inst x y params {flip 0}} {
 }
 
 # Rects of one layer, sorted by x then y.
-proc draw::layer_rects {dev lay} {
+proc mos::layer_rects {dev lay} {
     if {![dict exists $dev rects $lay]} {return {}}
     return [lsort -real -index 0 [lsort -real -index 1 [dict get $dev rects $lay]]]
 }
 
 # MOS pins: sd is a list of {x y1 y2} for each diffusion strip left to
 # right, gate a list of {x1 y1 x2 y2} poly contacts left to right.
-proc draw::mos_pins {dev} {
+proc mos::mos_pins {dev} {
     set sd {}
     foreach t {ndiffc pdiffc} {
         foreach r [layer_rects $dev $t] {
@@ -183,13 +183,13 @@ proc draw::mos_pins {dev} {
 }
 
 # m1 strip j of a MOS: x and its y span.
-proc draw::strip {dev j} {
+proc mos::strip {dev j} {
     lassign [lindex [dict get [mos_pins $dev] sd] $j] x y1 y2
     return [list $x [expr {$y1 - 0.06}] [expr {$y2 + 0.06}]]
 }
 
 # Extend diffusion strip j to y, with a via up to layer to there.
-proc draw::sd {dev j y {to m2}} {
+proc mos::sd {dev j y {to m2}} {
     lassign [strip $dev $j] x y1 y2
     rect m1 [expr {$x - 0.115}] [expr {min($y, $y1)}] [expr {$x + 0.115}] [expr {max($y, $y2)}]
     if {$to ne "m1"} {via $x $y m1 $to}
@@ -198,7 +198,7 @@ proc draw::sd {dev j y {to m2}} {
 
 # Join the gate contacts with a metal 1 strap and run one stub to y at
 # the middle contact, or at x if given, with a via up to layer to.
-proc draw::gate {dev y {to m2} {x ""}} {
+proc mos::gate {dev y {to m2} {x ""}} {
     set g [dict get [mos_pins $dev] gate]
     lassign [lindex $g 0] a b
     lassign [lindex $g end] - - c d
@@ -217,7 +217,7 @@ proc draw::gate {dev y {to m2} {x ""}} {
 
 # Substrate (p) or well (n) tap over the box, with metal 1 over all of
 # it. The caller draws the well.
-proc draw::tap {kind x1 y1 x2 y2} {
+proc mos::tap {kind x1 y1 x2 y2} {
     if {$kind eq "p"} {
         set diff psubdiff
         set cont psubdiffcont
