@@ -79,3 +79,5 @@ crossings:
 
 clean:
 	rm -rf build
+
+include layout/core.mk
