@@ -6,7 +6,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERTER := build/signoff/astep.sim.converter/spec/converter/tt
 
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT   := build/layout/astep_residue_dac.gds
+LAYOUT   := build/layout/astep_residue.gds
 
 .PHONY: all converter rtl layout tests check signoff pending crossings clean
 
@@ -32,14 +32,20 @@ build/rtl/astep_logic: rtl/astep_logic.sv bench/astep_logic_cosim.sv
 	yosys -q -p 'read_slang rtl/astep_logic.sv; synth -top astep_logic; stat' > build/rtl/synth.log
 
 # ----------------------------------------------------------------------
-# Layout of the residue stage's DAC row and capacitor array
+# Layout of the residue stage
 # ----------------------------------------------------------------------
+# The core's rules are in layout/core.mk. Magic exits 0 after a script
+# error, so the script exits 1 itself and the GDS must appear.
 
 layout: $(LAYOUT)
 
-$(LAYOUT): $(wildcard layout/*.tcl)
-	rm -rf build/layout
-	$(MAGIC) layout/astep_residue_dac.tcl < /dev/null
+$(LAYOUT): layout/astep_residue.tcl layout/astep_residue_dac.tcl layout/astep_capacitor_array.tcl \
+           layout/astep_dac_unit.tcl layout/draw.tcl build/layout/astep_residue_core.mag
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) layout/astep_residue.tcl < /dev/null > build/layout/astep_residue.log 2>&1 \
+	    || { tail -20 build/layout/astep_residue.log; exit 1; }
+	test -f $@ || { tail -20 build/layout/astep_residue.log; exit 1; }
 
 # ----------------------------------------------------------------------
 # Own tests, then sign-off

@@ -156,9 +156,50 @@ proc astep_capacitor_array::clean {value} {
 
 # ---- drawing -----------------------------------------------------------
 
+# Side of each column: TOPP, TOPN or mixed.
+proc astep_capacitor_array::sides {} {
+    variable table
+    set sides {}
+    for {set c 0} {$c < [llength [lindex $table 0]]} {incr c} {
+        set found {}
+        foreach entries $table {
+            set found [lsort -unique [concat $found [side [lindex $entries $c]]]]
+        }
+        lappend sides [expr {[llength $found] == 1 ? $found : "mixed"}]
+    }
+    return $sides
+}
+
+# Vertical top-plate lines as {x net ...}, x from the first column. A mixed
+# column has its near line on TOPP in even columns, on TOPN in odd ones.
+proc astep_capacitor_array::top_lines {column_pitch} {
+    set g [geometry]
+    set near [dict get $g near]
+    set far  [dict get $g far]
+    set lines {}
+    set c 0
+    foreach side [sides] {
+        set x [expr {$c * $column_pitch}]
+        if {$side ne "mixed"} {
+            lappend lines [expr {$x + $near}] $side
+        } else {
+            set near_net [expr {$c % 2 == 0 ? "TOPP" : "TOPN"}]
+            set far_net  [expr {$near_net eq "TOPP" ? "TOPN" : "TOPP"}]
+            lappend lines [expr {$x + $near}] $near_net [expr {$x + $far}] $far_net
+        }
+        incr c
+    }
+    return $lines
+}
+
+
 # Cell geometry measured on the generated MIM cell, and the offsets of a
 # column's top lines (left) and bottom-plate tracks (right) from its centre.
 proc astep_capacitor_array::geometry {} {
+    variable measured
+    if {[info exists measured]} {
+        return $measured
+    }
     variable table
     variable keepout
     variable track
@@ -187,15 +228,17 @@ proc astep_capacitor_array::geometry {} {
     set first  [expr {[lindex $plate 2] + 0.3 + $track / 2}]
     set last   [expr {$first + ($rows - 1) * $pitch}]
     set least  [expr {$last + $track / 2 + $separation - $zone}]
-    return [dict create plate $plate capm $capm top $top contact $contact \
-                bridge $bridge near $near far $far zone $zone \
-                first $first last $last least $least]
+    set measured [dict create plate $plate capm $capm top $top contact $contact \
+                      bridge $bridge near $near far $far zone $zone \
+                      first $first last $last least $least]
+    return $measured
 }
 
 
 # Draws the array into the edit cell with its lower-left active cell centred
 # at the origin. 'pins' gives the x of each bottom-plate pin (PLATEPj,
-# PLATENj, PLATEP16A ..., OUTP, OUTN) on the bottom edge. The column pitch
+# PLATENj, PLATEP16A ..., OUTP, OUTN) on the bottom edge, and may give the
+# x of TOPP and TOPN on the top edge. The column pitch
 # may be set wider than the least that the tracks need, to suit the row
 # below. Returns a dict of the pins drawn, net -> rectangle.
 proc astep_capacitor_array::draw {pins {column_pitch 0}} {
@@ -240,15 +283,7 @@ proc astep_capacitor_array::draw {pins {column_pitch 0}} {
     set x_left   [expr {[lindex $xs 0] + $zone - 0.5 - $plate_x2}]
     set x_right  [expr {[lindex $xs end] + $last + $track / 2 + $keepout - $capm_x1}]
 
-    # side of each column: TOPP, TOPN or mixed
-    set sides {}
-    for {set c 0} {$c < $columns} {incr c} {
-        set found {}
-        foreach entries $table {
-            set found [lsort -unique [concat $found [side [lindex $entries $c]]]]
-        }
-        lappend sides [expr {[llength $found] == 1 ? $found : "mixed"}]
-    }
+    set sides [sides]
 
     # ---- active cells ----------------------------------------------------
     set tracks [dict create]
@@ -330,18 +365,7 @@ proc astep_capacitor_array::draw {pins {column_pitch 0}} {
     set y_topn    [expr {$y_topp + $line + $collectors}]
     set y_edge    [expr {$y_topn + 1.2}]
     set y_low     [expr {[lindex $ys 0] - 0.25}]
-    set lines {}
-    for {set c 0} {$c < $columns} {incr c} {
-        set x [lindex $xs $c]
-        set side [lindex $sides $c]
-        if {$side ne "mixed"} {
-            lappend lines [expr {$x + $near}] $side
-        } else {
-            set near_net [expr {$c % 2 == 0 ? "TOPP" : "TOPN"}]
-            set far_net  [expr {$near_net eq "TOPP" ? "TOPN" : "TOPP"}]
-            lappend lines [expr {$x + $near}] $near_net [expr {$x + $far}] $far_net
-        }
-    }
+    set lines [top_lines $column_pitch]
     set topp_x {}
     set topn_x {}
     foreach {xl net} $lines {
@@ -357,12 +381,21 @@ proc astep_capacitor_array::draw {pins {column_pitch 0}} {
         }
     }
     set x_mid [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
-    set x_topp_pin [expr {$x_mid - 2.0}]
-    set x_topn_pin [expr {$x_mid + 2.0}]
+    set x_topp_pin [expr {[dict exists $pins TOPP] ? [dict get $pins TOPP] : $x_mid - 2.0}]
+    set x_topn_pin [expr {[dict exists $pins TOPN] ? [dict get $pins TOPN] : $x_mid + 2.0}]
+    # TOPP rises in metal 3 beside the TOPN risers and under the TOPN collector
+    foreach x $topn_x {
+        if {abs($x - $x_topp_pin) < 1.5} {
+            error "capacitor array: TOPP pin at $x_topp_pin is too near a TOPN riser"
+        }
+    }
+    if {abs($x_topn_pin - $x_topp_pin) < 1.5} {
+        error "capacitor array: TOPP and TOPN pins are too near each other"
+    }
     draw::hwire m4 $y_topp [expr {min([tcl::mathfunc::min {*}$topp_x], $x_topp_pin) - 0.25}] \
         [expr {max([tcl::mathfunc::max {*}$topp_x], $x_topp_pin) + 0.25}] $line
-    draw::hwire m4 $y_topn [expr {[tcl::mathfunc::min {*}$topn_x] - 0.25}] \
-        [expr {[tcl::mathfunc::max {*}$topn_x] + 0.25}] $line
+    draw::hwire m4 $y_topn [expr {min([tcl::mathfunc::min {*}$topn_x], $x_topn_pin) - 0.25}] \
+        [expr {max([tcl::mathfunc::max {*}$topn_x], $x_topn_pin) + 0.25}] $line
     draw::via $x_topp_pin $y_topp m3 m4
     draw::vwire m3 $x_topp_pin $y_topp [expr {$y_edge - 0.25}] 0.5
     draw::via $x_topp_pin [expr {$y_edge - 0.25}] m3 m4

@@ -2,15 +2,7 @@
 # astep_residue_dac.tcl  DAC unit row under the capacitor array
 # ----------------------------------------------------------------------
 # Builds astep_dac_unit, astep_dac_half, astep_capacitor_array and the cell
-# that joins them as astep_residue does, into build/layout. Run by Magic:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#       layout/astep_residue_dac.tcl
-
-set here   [file dirname [file normalize [info script]]]
-set output [file join [file dirname $here] build layout]
-source [file join $here draw.tcl]
-source [file join $here astep_dac_unit.tcl]
-source [file join $here astep_capacitor_array.tcl]
+# astep_residue_dac that joins them. Sourced by astep_residue.tcl.
 
 namespace eval astep_residue_dac {}
 
@@ -53,13 +45,14 @@ proc astep_residue_dac::floorplan {} {
 # Array coordinates are the top cell's in x; the array's pin row sits on the
 # unit row's top edge.
 
-proc astep_residue_dac::build {output} {
+proc astep_residue_dac::build {output {tops {}}} {
     draw::start astep_dac_unit $output
     astep_dac_unit::draw_unit
     draw::start astep_dac_half $output
     astep_dac_unit::draw_half
 
     lassign [floorplan] x_unit1 x_half pins pitch
+    set pins [dict merge $pins $tops]
     draw::start astep_capacitor_array $output
     set array_pins [astep_capacitor_array::draw $pins $pitch]
 
@@ -112,19 +105,6 @@ proc astep_residue_dac::build {output} {
     draw::hwire m2 $yv $xv $x_end 0.48
 
     draw::finish astep_residue_dac
-    foreach cell {astep_residue_dac astep_dac_unit astep_dac_half astep_capacitor_array} {
-        load $cell
-        select top cell
-        gds write [file join $output $cell.gds]
-    }
     puts [format "astep_residue_dac: unit row from x %.2f to %.2f, array placed at y %.2f" \
               $x_unit1 [expr {$x_half + $unit}] $y_array]
 }
-
-# Magic goes on after an error in a script, so a failed build must exit.
-if {[catch {astep_residue_dac::build $output} message]} {
-    puts stderr "astep_residue_dac: $message"
-    puts stderr $::errorInfo
-    exit 1
-}
-quit -noprompt

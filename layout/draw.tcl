@@ -27,9 +27,12 @@ proc draw::um {value} {
 
 # ---- cells -----------------------------------------------------------
 
+# A cell saved by an earlier build would be read back and drawn over, so
+# its file goes first.
 proc draw::start {cell output} {
     set draw::output $output
     file mkdir $output
+    file delete [file join $output $cell.mag]
     load $cell -force
     cellname filepath $cell $output
     box values 0 0 0 0
