@@ -280,7 +280,7 @@ proc astep_capacitor_array::draw {pins {column_pitch 0}} {
 
     set y_bottom [expr {-$row_pitch}]
     set y_top    [expr {$rows * $row_pitch}]
-    set x_left   [expr {[lindex $xs 0] + $zone - 0.5 - $plate_x2}]
+    set x_left   [expr {[lindex $xs 0] + $zone - 2.0 - $plate_x2}]
     set x_right  [expr {[lindex $xs end] + $last + $track / 2 + $keepout - $capm_x1}]
 
     set sides [sides]

@@ -27,7 +27,7 @@ namespace eval astep_residue {
     # nets that are ports of the residue stage
     variable edge_left  {VREFP VREFN INP INN P2 P2B CALS VDD VSS OUTP}
     variable edge_right {OUTN}
-    variable edge_core  {VCM CMREF P1 P1B P1A P1AB CAL NB PB}
+    variable edge_core  {VCM CMREF P1 P1B P1A CAL NB PB}
 
     variable width [dict create VDD 2.0 VSS 2.0]
     variable thin  0.3
@@ -276,6 +276,8 @@ proc astep_residue::build {output} {
         draw::rect m3 $x1 $y_bottom $x2 $y2
         draw::pin C$j m3 $x1 $y_bottom $x2 [expr {$y_bottom + 0.5}]
     }
+    # P1AB reaches no device, so it is a lone pad below the row
+    draw::pin P1AB m3 $x_left $y_bottom [expr {$x_left + 0.5}] [expr {$y_bottom + 0.5}]
     foreach net $edge_core {
         lassign [pin $core_ports $net $core] layer x1 y1 x2 y2
         draw::pin $net $layer [expr {$x_core + $x1}] [expr {$y_core + $y1}] \
