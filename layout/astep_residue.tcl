@@ -33,6 +33,7 @@ namespace eval astep_residue {
     variable thin  0.3
     variable space 0.7     ;# between risers and between tracks
     variable margin 2.0    ;# from the array to the first riser or track
+    variable wires {}
 }
 
 # ---- pins of a saved cell ------------------------------------------------
@@ -101,6 +102,43 @@ proc astep_residue::join {x y a b {dir y}} {
         draw::via $x $y $a $b $dir
     } elseif {$i > $j} {
         draw::via $x $y $b $a $dir
+    }
+}
+
+# ---- wires that know their net -------------------------------------------
+# Every wire of the top cell is kept with its net, and check_wires refuses
+# two nets on one metal closer than its spacing rule, since a short is no
+# DRC error.
+
+proc astep_residue::hwire {net layer y x1 x2 width} {
+    variable wires
+    set half [expr {$width / 2.0}]
+    lappend wires [list $net $layer [expr {min($x1, $x2)}] [expr {$y - $half}] \
+                       [expr {max($x1, $x2)}] [expr {$y + $half}]]
+    draw::hwire $layer $y $x1 $x2 $width
+}
+
+proc astep_residue::vwire {net layer x y1 y2 width} {
+    variable wires
+    set half [expr {$width / 2.0}]
+    lappend wires [list $net $layer [expr {$x - $half}] [expr {min($y1, $y2)}] \
+                       [expr {$x + $half}] [expr {max($y1, $y2)}]]
+    draw::vwire $layer $x $y1 $y2 $width
+}
+
+proc astep_residue::check_wires {} {
+    variable wires
+    set count [llength $wires]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $wires $i] net layer x1 y1 x2 y2
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $wires $j] other layer2 u1 v1 u2 v2
+            if {$net eq $other || $layer ne $layer2} continue
+            set gap [dict get {m1 0.14 m2 0.14 m3 0.3 m4 0.3 m5 1.6} $layer]
+            if {$u1 < $x2 + $gap && $x1 < $u2 + $gap && $v1 < $y2 + $gap && $y1 < $v2 + $gap} {
+                error [format "%s and %s meet on %s near %.2f %.2f" $net $other $layer $x1 $y1]
+            }
+        }
     }
 }
 
@@ -214,19 +252,19 @@ proc astep_residue::build {output} {
                 # bottom-edge pin: down below the row, then across
                 set yc $y_low
                 set y_low [expr {$y_low - $thin - $space}]
-                draw::vwire m3 $xc $yc $y2 $thin
+                vwire $net m3 $xc $yc $y2 $thin
                 draw::via $xc $yc m2 m3 x
             } elseif {$layer ne "m2"} {
                 draw::via $xc $yc m2 $layer
             }
             set wm [expr {min($w, $y2 - $y1)}]
             if {$layer ne "m2" || $y1 == 0} {set wm $thin}
-            draw::hwire m2 $yc [expr {min($xc, $xr)}] [expr {max($xc, $xr)}] $wm
+            hwire $net m2 $yc $xc $xr $wm
             draw::via $xr $yc m2 m3 x
             lappend ys $yc
         }
         set yt [dict get $track $net]
-        draw::vwire m3 $xr [tcl::mathfunc::min {*}$ys] $yt $w
+        vwire $net m3 $xr [tcl::mathfunc::min {*}$ys] $yt $w
     }
     set y_bottom [expr {$y_low - $margin}]
 
@@ -238,21 +276,22 @@ proc astep_residue::build {output} {
         lassign [pin $core_ports $net $core] layer x1 y1 x2 y2
         set xp [expr {$x_core + ($x1 + $x2) / 2}]
         set yp [expr {$y_core + ($y1 + $y2) / 2}]
-        set wp [expr {min($w, $x2 - $x1)}]
+        # a pin drawn as a point takes the net's width
+        set wp [expr {$x2 > $x1 ? max($thin, min($w, $x2 - $x1)) : $w}]
         draw::via $xr $yt m2 m3 x
-        draw::hwire m2 $yt [expr {min($xr, $xp) - $w / 2}] [expr {max($xr, $xp) + $w / 2}] $w
+        hwire $net m2 $yt [expr {min($xr, $xp) - $w / 2}] [expr {max($xr, $xp) + $w / 2}] $w
         draw::via $xp $yt m2 m3 x
-        draw::vwire m3 $xp $yt $yp $wp
+        vwire $net m3 $xp $yt $yp $wp
         join $xp $yp m3 $layer
     }
 
     # ---- top plates straight up -----------------------------------------
     foreach net {TOPP TOPN} {
         lassign [pin $row_ports $net astep_residue_dac] - x1 - x2 y2
-        lassign [pin $core_ports $net $core] layer - y1
+        lassign [pin $core_ports $net $core] layer - y1 - y3
         set xc [expr {($x1 + $x2) / 2}]
-        set yp [expr {$y_core + $y1 + 0.25}]
-        draw::vwire m4 $xc [expr {$y2 - 0.5}] $yp 0.5
+        set yp [expr {$y_core + ($y1 + $y3) / 2}]
+        vwire $net m4 $xc [expr {$y2 - 0.5}] $yp 0.5
         join $xc $yp m4 $layer
     }
 
@@ -261,19 +300,19 @@ proc astep_residue::build {output} {
         lassign [pin $row_ports $net astep_residue_dac] layer x1 y1 x2 y2
         set w  [expr {min([net_width $net], $y2 - $y1)}]
         set yc [expr {($y1 + $y2) / 2}]
-        draw::hwire m2 $yc $x_left $x1 $w
+        hwire $net m2 $yc $x_left $x1 $w
         if {$layer ne "m2"} {draw::via [expr {($x1 + $x2) / 2}] $yc m2 $layer}
         draw::pin $net m2 $x_left [expr {$yc - $w / 2}] [expr {$x_left + 0.5}] [expr {$yc + $w / 2}]
     }
     foreach net $edge_right {
         lassign [pin $row_ports $net astep_residue_dac] layer x1 y1 x2 y2
         set yc [expr {($y1 + $y2) / 2}]
-        draw::hwire m2 $yc $x2 $x_right $thin
+        hwire $net m2 $yc $x2 $x_right $thin
         draw::pin $net m2 [expr {$x_right - 0.5}] [expr {$yc - $thin / 2}] $x_right [expr {$yc + $thin / 2}]
     }
     for {set j 1} {$j <= 15} {incr j} {
         lassign [pin $row_ports C$j astep_residue_dac] layer x1 y1 x2 y2
-        draw::rect m3 $x1 $y_bottom $x2 $y2
+        vwire C$j m3 [expr {($x1 + $x2) / 2}] $y_bottom $y2 [expr {$x2 - $x1}]
         draw::pin C$j m3 $x1 $y_bottom $x2 [expr {$y_bottom + 0.5}]
     }
     # P1AB reaches no device, so it is a lone pad below the row
@@ -284,6 +323,7 @@ proc astep_residue::build {output} {
             [expr {$x_core + $x2}] [expr {$y_core + $y2}]
     }
 
+    check_wires
     draw::finish astep_residue
     foreach cell {astep_residue astep_residue_dac astep_dac_unit astep_dac_half astep_capacitor_array} {
         load $cell
