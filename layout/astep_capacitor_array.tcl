@@ -237,8 +237,7 @@ proc astep_capacitor_array::geometry {} {
 
 # Draws the array into the edit cell with its lower-left active cell centred
 # at the origin. 'pins' gives the x of each bottom-plate pin (PLATEPj,
-# PLATENj, PLATEP16A ..., OUTP, OUTN) on the bottom edge, and may give the
-# x of TOPP and TOPN on the top edge. The column pitch
+# PLATENj, PLATEP16A ..., OUTP, OUTN) on the bottom edge. The column pitch
 # may be set wider than the least that the tracks need, to suit the row
 # below. Returns a dict of the pins drawn, net -> rectangle.
 proc astep_capacitor_array::draw {pins {column_pitch 0}} {
@@ -363,7 +362,6 @@ proc astep_capacitor_array::draw {pins {column_pitch 0}} {
     set y_under   [expr {$y_top + $capm_y2 + $keepout + 0.35}]
     set y_topp    [expr {$y_under + 0.25 + 0.3 + $line / 2}]
     set y_topn    [expr {$y_topp + $line + $collectors}]
-    set y_edge    [expr {$y_topn + 1.2}]
     set y_low     [expr {[lindex $ys 0] - 0.25}]
     set lines [top_lines $column_pitch]
     set topp_x {}
@@ -380,35 +378,18 @@ proc astep_capacitor_array::draw {pins {column_pitch 0}} {
             lappend topn_x $xl
         }
     }
-    set x_mid [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
-    set x_topp_pin [expr {[dict exists $pins TOPP] ? [dict get $pins TOPP] : $x_mid - 2.0}]
-    set x_topn_pin [expr {[dict exists $pins TOPN] ? [dict get $pins TOPN] : $x_mid + 2.0}]
-    # TOPP rises in metal 3 beside the TOPN risers and under the TOPN collector
-    foreach x $topn_x {
-        if {abs($x - $x_topp_pin) < 1.5} {
-            error "capacitor array: TOPP pin at $x_topp_pin is too near a TOPN riser"
-        }
-    }
-    if {abs($x_topn_pin - $x_topp_pin) < 1.5} {
-        error "capacitor array: TOPP and TOPN pins are too near each other"
-    }
-    draw::hwire m4 $y_topp [expr {min([tcl::mathfunc::min {*}$topp_x], $x_topp_pin) - 0.25}] \
-        [expr {max([tcl::mathfunc::max {*}$topp_x], $x_topp_pin) + 0.25}] $line
-    draw::hwire m4 $y_topn [expr {min([tcl::mathfunc::min {*}$topn_x], $x_topn_pin) - 0.25}] \
-        [expr {max([tcl::mathfunc::max {*}$topn_x], $x_topn_pin) + 0.25}] $line
-    draw::via $x_topp_pin $y_topp m3 m4
-    draw::vwire m3 $x_topp_pin $y_topp [expr {$y_edge - 0.25}] 0.5
-    draw::via $x_topp_pin [expr {$y_edge - 0.25}] m3 m4
+    # Both collectors end in pins on the array's left edge, where the core
+    # sits; the TOPN collector is the upper one.
+    set x_vss [expr {min([tcl::mathfunc::min {*}[dict values $pins]], $x_left - 3.0) - 1.0}]
+    set x_pin [expr {$x_vss - 0.25}]
+    draw::hwire m4 $y_topp $x_pin [expr {[tcl::mathfunc::max {*}$topp_x] + 0.25}] $line
+    draw::hwire m4 $y_topn $x_pin [expr {[tcl::mathfunc::max {*}$topn_x] + 0.25}] $line
     set drawn [dict create]
-    draw::pin TOPP m4 [expr {$x_topp_pin - 0.25}] [expr {$y_edge - 0.5}] \
-        [expr {$x_topp_pin + 0.25}] $y_edge
-    draw::vwire m4 $x_topn_pin $y_topn $y_edge 0.5
-    draw::pin TOPN m4 [expr {$x_topn_pin - 0.25}] [expr {$y_edge - 0.5}] \
-        [expr {$x_topn_pin + 0.25}] $y_edge
-    dict set drawn TOPP [list [expr {$x_topp_pin - 0.25}] [expr {$y_edge - 0.5}] \
-                             [expr {$x_topp_pin + 0.25}] $y_edge]
-    dict set drawn TOPN [list [expr {$x_topn_pin - 0.25}] [expr {$y_edge - 0.5}] \
-                             [expr {$x_topn_pin + 0.25}] $y_edge]
+    foreach net {TOPP TOPN} y [list $y_topp $y_topn] {
+        set rect [list $x_pin [expr {$y - $line / 2}] [expr {$x_pin + 0.5}] [expr {$y + $line / 2}]]
+        draw::pin $net m4 {*}$rect
+        dict set drawn $net $rect
+    }
 
     # ---- fan-out to the bottom-edge pins -----------------------------------
     # Each net joins its tracks and its pin on one metal 4 level. A pin drop
@@ -491,7 +472,6 @@ proc astep_capacitor_array::draw {pins {column_pitch 0}} {
     }
 
     # dummy ring to a VSS pin left of every other pin
-    set x_vss [expr {min([tcl::mathfunc::min {*}[dict values $pins]], $x_left - 3.0) - 1.0}]
     set y_vss [expr {$y_first + 1.0}]
     draw::rect m4 [expr {$x_left + $top_x1}] $y_vss [expr {$x_left + $top_x2}] \
         [expr {$y_bottom + $top_y1}]
@@ -506,7 +486,7 @@ proc astep_capacitor_array::draw {pins {column_pitch 0}} {
               [expr {$rows * $columns}] [llength $ring] [llength $order]]
     puts [format "Capacitor array: cells from x %.2f to %.2f, y %.2f to %.2f um; pins at y %.2f" \
               [expr {$x_left + $plate_x1}] [expr {$x_right + $plate_x2}] \
-              [expr {$y_bottom + $plate_y1}] $y_edge $y_pins]
+              [expr {$y_bottom + $plate_y1}] [expr {$y_topn + $line / 2}] $y_pins]
     return $drawn
 }
 

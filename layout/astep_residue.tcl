@@ -1,14 +1,15 @@
 # ----------------------------------------------------------------------
-# astep_residue.tcl  residue stage: array, unit row and core joined
+# astep_residue.tcl  residue stage: core, array and unit row joined
 # ----------------------------------------------------------------------
 # Run by Magic from the project's root after the core is built:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #       layout/astep_residue.tcl
-# The core sits above the array. Nets that it shares with the unit row rise
-# on metal 3 beside the row and array, cross to the core on metal 2 tracks
-# in the channel between them, and climb to the core's bottom-edge pins on
-# metal 3. TOPP and TOPN run straight up on metal 4, because the array's top
-# pins are set under the core's.
+# The core sits left of the unit row, its bus band level with the row. Each
+# net that the core shares with the row or array crosses the gap between
+# them on metal 2, turns on its own metal 3 jog and goes on to the row on
+# metal 2. Nets that end under the row or leave by the bottom edge run on
+# metal 2 levels below it. TOPP and TOPN rise on metal 4 to the array's
+# collectors.
 
 set here   [file dirname [file normalize [info script]]]
 set output [file join [file dirname $here] build layout]
@@ -20,27 +21,30 @@ source [file join $here astep_residue_dac.tcl]
 namespace eval astep_residue {
     variable core astep_residue_core
 
-    # risers, nearest the row first
-    variable left  {FORCE P2 P2B CALS INN INP GATEINN GATEINP SAMPLEB OUTP VDD VSS}
-    variable right {OUTN P1CAL HALF P1CALB HALFB}
+    # ports of the residue stage
+    variable ports {VDD VSS INP INN VREFP VREFN VCM CMREF P1 P1B P1A P1AB P2 P2B CAL CALS
+                    C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 NB PB OUTP OUTN}
 
-    # nets that are ports of the residue stage
-    variable edge_left  {VREFP VREFN INP INN P2 P2B CALS VDD VSS OUTP}
-    variable edge_right {OUTN}
-    variable edge_core  {VCM CMREF P1 P1B P1A CAL NB PB}
+    # nets of the gap: to the row's left end, under the row to unit 16's
+    # cell, to the array's feedback pins, and row ports out of the bottom
+    variable buses   {VDD VSS FORCE P2 CALS GATEINN GATEINP INN INP SAMPLEB}
+    variable under   {P1CAL HALF P1CALB HALFB}
+    variable outputs {OUTP OUTN}
+    variable drops   {P2B VREFN VREFP}
+    variable pads    {P1 P1AB}
 
-    variable width [dict create VDD 2.0 VSS 2.0]
+    variable width [dict create VDD 0.5 VSS 0.5]
     variable thin  0.3
-    variable space 0.7     ;# between risers and between tracks
-    variable margin 2.0    ;# from the array to the first riser or track
+    variable pitch 0.8     ;# jogs and levels
+    variable margin 2.0
+    variable spread 4.0    ;# between the TOPP and TOPN risers
     variable wires {}
 }
 
 # ---- pins of a saved cell ------------------------------------------------
 
-# Port labels of a .mag file: net -> {layer x1 y1 x2 y2} in um. A net with
-# several pins keeps all of them, in order.
-proc astep_residue::ports {file} {
+# Port labels of a .mag file: net -> list of {layer x1 y1 x2 y2} in um.
+proc astep_residue::read_ports {file} {
     set channel [open $file]
     set scale 0.01
     set found [dict create]
@@ -68,12 +72,27 @@ proc astep_residue::layer {name} {
     return [dict get {metal1 m1 metal2 m2 metal3 m3 metal4 m4 metal5 m5} $name]
 }
 
-# First pin of a net, or an error naming the cell.
-proc astep_residue::pin {ports net cell} {
-    if {![dict exists $ports $net]} {
-        error "$cell has no pin $net"
+# The pin of a net on one side of a box (left, right, bottom, top, or any),
+# moved by dx dy.
+proc astep_residue::pin {pins net side box cell {dx 0} {dy 0}} {
+    lassign $box bx1 by1 bx2 by2
+    if {[dict exists $pins $net]} {
+        foreach p [dict get $pins $net] {
+            lassign $p layer x1 y1 x2 y2
+            set on [dict create any 1 \
+                left   [expr {$x1 < $bx1 + 0.5}] right [expr {$x2 > $bx2 - 0.5}] \
+                bottom [expr {$y1 < $by1 + 0.5}] top   [expr {$y2 > $by2 - 0.5}]]
+            if {[dict get $on $side]} {
+                return [list $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
+                            [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+            }
+        }
     }
-    return [lindex [dict get $ports $net] 0]
+    error "$cell has no pin $net on its $side edge"
+}
+
+proc astep_residue::has_pin {pins net side box} {
+    return [expr {![catch {pin $pins $net $side $box cell}]}]
 }
 
 proc astep_residue::net_width {net} {
@@ -94,7 +113,7 @@ proc astep_residue::bbox {cell} {
 }
 
 # A via stack between any two metals, either order.
-proc astep_residue::join {x y a b {dir y}} {
+proc astep_residue::stack {x y a b {dir y}} {
     set levels {m1 m2 m3 m4 m5}
     set i [lsearch $levels $a]
     set j [lsearch $levels $b]
@@ -103,6 +122,11 @@ proc astep_residue::join {x y a b {dir y}} {
     } elseif {$i > $j} {
         draw::via $x $y $b $a $dir
     }
+}
+
+proc astep_residue::middle {rect} {
+    lassign $rect - x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
 }
 
 # ---- wires that know their net -------------------------------------------
@@ -142,185 +166,275 @@ proc astep_residue::check_wires {} {
     }
 }
 
-# ---- core placement ------------------------------------------------------
-# The core's TOPP and TOPN pins fix where the array's top pins go. The core
-# is centred over the unit row and then moved in 0.1 um steps until the
-# TOPP pin clears the TOPN risers inside the array.
+# ---- order of the jogs -----------------------------------------------------
+# A net's wire from the core runs at its core pin's height out to its jog,
+# and its wire to the row runs from its jog on. Where one net's core height
+# meets another's row height, the first net's jog must lie left of the
+# second's. Returns the nets left to right.
 
-proc astep_residue::place_core {core_ports row_box risers} {
-    variable core
-    lassign [pin $core_ports TOPP $core] - xp1 - xp2 -
-    lassign [pin $core_ports TOPN $core] - xn1 - xn2 -
-    set xp [expr {($xp1 + $xp2) / 2}]
-    set xn [expr {($xn1 + $xn2) / 2}]
-    set centre [expr {([lindex $row_box 0] + [lindex $row_box 2]) / 2}]
-    set x0 [expr {$centre - ($xp + $xn) / 2}]
-    for {set step 0} {$step < 200} {incr step} {
-        foreach sign {1 -1} {
-            set x [expr {$x0 + $sign * $step * 0.1}]
-            set clear 1
-            foreach r $risers {
-                if {abs($x + $xp - $r) < 1.5} {
-                    set clear 0
-                    break
+proc astep_residue::jog_order {core_y row_y} {
+    variable pitch
+    set nets [dict keys $core_y]
+    set after [dict create]
+    foreach a $nets {
+        dict set after $a {}
+    }
+    foreach a $nets {
+        foreach b [dict keys $row_y] {
+            if {$a eq $b} continue
+            foreach y [dict get $row_y $b] {
+                set reach [expr {([net_width $a] + [net_width $b]) / 2 + 0.45}]
+                if {abs([dict get $core_y $a] - $y) < $reach} {
+                    dict lappend after $b $a
                 }
-            }
-            if {$clear} {
-                return [list $x [expr {$x + $xp}] [expr {$x + $xn}]]
             }
         }
     }
-    error "no place for the core over the array"
+    set order {}
+    set left [concat $nets [lsearch -all -inline -not -regexp [dict keys $row_y] \
+                                [format {^(%s)$} [join $nets |]]]]
+    while {[llength $left]} {
+        set ready {}
+        foreach b $left {
+            set free 1
+            if {[dict exists $after $b]} {
+                foreach a [dict get $after $b] {
+                    if {[lsearch $order $a] < 0} {set free 0; break}
+                }
+            }
+            if {$free} {lappend ready $b}
+        }
+        if {![llength $ready]} {
+            error "the gap's wires block each other: $left"
+        }
+        set b [lindex $ready 0]
+        lappend order $b
+        set left [lsearch -all -inline -not -exact $left $b]
+    }
+    return $order
 }
 
 # ---- top cell ------------------------------------------------------------
 
 proc astep_residue::build {output} {
     variable core
-    variable left
-    variable right
+    variable ports
+    variable buses
+    variable under
+    variable outputs
+    variable drops
+    variable pads
     variable thin
-    variable space
+    variable pitch
     variable margin
-    variable edge_left
-    variable edge_right
-    variable edge_core
+    variable spread
 
     addpath $output
     set core_file [file join $output $core.mag]
     if {![file exists $core_file]} {
         error "no $core_file: build the core first"
     }
-    set core_ports [ports $core_file]
-    set core_box   [bbox $core]
+    set core_pins [read_ports $core_file]
+    set core_box  [bbox $core]
 
-    # array's top pins under the core's
-    draw::start astep_residue $output
-    lassign [astep_residue_dac::floorplan] x_unit1 x_half
-    set row_box [list $x_unit1 0 [expr {$x_half + $astep_dac_unit::width}] 0]
-    set risers {}
-    foreach {x net} [astep_capacitor_array::top_lines [expr {2 * $astep_dac_unit::width}]] {
-        if {$net eq "TOPN"} {lappend risers $x}
+    astep_residue_dac::build $output
+    set row_file [file join $output astep_residue_dac.mag]
+    set row_pins [read_ports $row_file]
+    set row_box  [bbox astep_residue_dac]
+    lassign $row_box ax1 ay1 ax2 ay2
+
+    # ---- floorplan ---------------------------------------------------------
+    # The jogs fill the gap from the array's left edge; the TOPP and TOPN
+    # risers sit nearest the array, above every jog.
+    set core_y [dict create]
+    set row_y  [dict create]
+    foreach net [concat $buses $under $outputs] {
+        if {$net in {VDD VSS} && ![has_pin $core_pins $net right $core_box]} {
+            dict set core_y $net "bottom"
+        } else {
+            dict set core_y $net [lindex [middle [pin $core_pins $net right $core_box $core]] 1]
+        }
     }
-    lassign [place_core $core_ports $row_box $risers] x_core xp xn
-    astep_residue_dac::build $output [dict create TOPP $xp TOPN $xn]
-    set row_ports [ports [file join $output astep_residue_dac.mag]]
-    lassign [bbox astep_residue_dac] ax1 ay1 ax2 ay2
+    foreach net $buses {
+        foreach p [dict get $row_pins $net] {
+            dict lappend row_y $net [lindex [middle [concat - [lrange $p 1 end]]] 1]
+        }
+    }
+    # The outer feedback pin is reached on a wire below the pins' row.
+    set outer [lindex [lsort -real -index 1 [lmap net $outputs {
+        list $net [lindex [lindex [dict get $row_pins $net] 0] 1]}]] 0 0]
+    foreach net $outputs {
+        set y1 [lindex [lindex [dict get $row_pins $net] 0] 2]
+        dict set row_y $net [expr {$net eq $outer ? $y1 - 0.35 : $y1 + 0.25}]
+    }
+    foreach net $drops {
+        dict set row_y $net [lindex [middle [pin $row_pins $net any $row_box astep_residue_dac]] 1]
+    }
+    set heights [dict create]
+    dict for {net y} $core_y {
+        dict set heights $net [expr {$y eq "bottom" ? -1e6 : $y}]
+    }
+    set order [jog_order $heights $row_y]
+
+    set x_tp [expr {$ax1 - $margin}]
+    set x_tn [expr {$x_tp - $spread}]
+    set x [expr {$x_tn - $margin}]
+    set jog [dict create]
+    set before ""
+    foreach net [lreverse $order] {
+        if {$before ne ""} {
+            set x [expr {$x - $pitch - ([net_width $before] + [net_width $net]) / 2 + $thin}]
+        }
+        dict set jog $net $x
+        set before $net
+    }
+    set x_core [expr {$x - $margin - [lindex $core_box 2]}]
+    set y_core 0.0
+    set gap_edge [expr {$x_core + [lindex $core_box 2]}]
+
+    # levels below the row and core, one a net
+    set y_level [expr {min($ay1, $y_core + [lindex $core_box 1]) - $margin}]
+    set level [dict create]
+    foreach net [concat $under VDD VSS] {
+        if {$net in $under || [dict get $core_y $net] eq "bottom"} {
+            dict set level $net $y_level
+            set y_level [expr {$y_level - $pitch - max(0, [net_width $net] - $thin)}]
+        }
+    }
+    set y_bottom [expr {$y_level - $margin}]
 
     draw::start astep_residue $output
     draw::place astep_residue_dac DAC 0 0
-
-    # ---- risers beside the row and array -------------------------------
-    set x [expr {$ax1 - $margin}]
-    set riser [dict create]
-    foreach net $left {
-        set w [net_width $net]
-        dict set riser $net [expr {$x - $w / 2}]
-        set x [expr {$x - $w - $space}]
-    }
-    set x_left [expr {$x - $margin}]
-    set x [expr {$ax2 + $margin}]
-    foreach net $right {
-        set w [net_width $net]
-        dict set riser $net [expr {$x + $w / 2}]
-        set x [expr {$x + $w + $space}]
-    }
-    set x_right [expr {$x + $margin}]
-
-    # ---- channel tracks, the outermost riser's lowest ---------------------
-    set y [expr {$ay2 + $margin}]
-    set track [dict create]
-    foreach net [concat [lreverse $left] [lreverse $right]] {
-        set w [net_width $net]
-        dict set track $net [expr {$y + $w / 2}]
-        set y [expr {$y + $w + $space}]
-    }
-    set y_core [expr {$y + $margin - [lindex $core_box 1]}]
     draw::place $core CORE $x_core $y_core
 
-    # ---- row and array pins out to the risers ---------------------------
-    set y_low -1.0
-    foreach net [concat $left $right] {
+    # ---- gap -----------------------------------------------------------------
+    foreach net [concat $buses $under $outputs] {
         set w  [net_width $net]
-        set xr [dict get $riser $net]
+        set xj [dict get $jog $net]
         set ys {}
-        foreach p [dict get $row_ports $net] {
-            lassign $p layer x1 y1 x2 y2
-            set xc [expr {($x1 + $x2) / 2}]
-            set yc [expr {($y1 + $y2) / 2}]
-            if {$y1 == 0 && $layer eq "m3"} {
-                # bottom-edge pin: down below the row, then across
-                set yc $y_low
-                set y_low [expr {$y_low - $thin - $space}]
-                vwire $net m3 $xc $yc $y2 $thin
-                draw::via $xc $yc m2 m3 x
-            } elseif {$layer ne "m2"} {
-                draw::via $xc $yc m2 $layer
-            }
-            set wm [expr {min($w, $y2 - $y1)}]
-            if {$layer ne "m2" || $y1 == 0} {set wm $thin}
-            hwire $net m2 $yc $xc $xr $wm
-            draw::via $xr $yc m2 m3 x
-            lappend ys $yc
+
+        # from the core: its right edge, or its bottom edge through a level
+        if {[dict get $core_y $net] ne "bottom"} {
+            set p [pin $core_pins $net right $core_box $core $x_core $y_core]
+            lassign [middle $p] - yc
+            set wc [expr {min($w, [lindex $p 4] - [lindex $p 2])}]
+            hwire $net m2 $yc [lindex $p 1] $xj [expr {max($thin, $wc)}]
+            stack [lindex [middle $p] 0] $yc m2 [lindex $p 0]
+        } else {
+            set p [pin $core_pins $net bottom $core_box $core $x_core $y_core]
+            lassign [middle $p] xc
+            set yc [dict get $level $net]
+            vwire $net m3 $xc $yc [lindex $p 4] $w
+            stack $xc [lindex [middle $p] 1] m3 [lindex $p 0]
+            draw::via $xc $yc m2 m3 x
+            hwire $net m2 $yc $xc $xj $w
         }
-        set yt [dict get $track $net]
-        vwire $net m3 $xr [tcl::mathfunc::min {*}$ys] $yt $w
-    }
-    set y_bottom [expr {$y_low - $margin}]
+        draw::via $xj $yc m2 m3 x
+        lappend ys $yc
 
-    # ---- channel to the core ----------------------------------------------
-    foreach net [concat $left $right] {
-        set w  [net_width $net]
-        set xr [dict get $riser $net]
-        set yt [dict get $track $net]
-        lassign [pin $core_ports $net $core] layer x1 y1 x2 y2
-        set xp [expr {$x_core + ($x1 + $x2) / 2}]
-        set yp [expr {$y_core + ($y1 + $y2) / 2}]
-        # a pin drawn as a point takes the net's width
-        set wp [expr {$x2 > $x1 ? max($thin, min($w, $x2 - $x1)) : $w}]
-        draw::via $xr $yt m2 m3 x
-        hwire $net m2 $yt [expr {min($xr, $xp) - $w / 2}] [expr {max($xr, $xp) + $w / 2}] $w
-        draw::via $xp $yt m2 m3 x
-        vwire $net m3 $xp $yt $yp $wp
-        join $xp $yp m3 $layer
+        # on to the row
+        if {$net in $buses} {
+            foreach p [dict get $row_pins $net] {
+                lassign $p layer x1 y1 x2 y2
+                set yr [expr {($y1 + $y2) / 2}]
+                hwire $net m2 $yr $xj $x2 [expr {min($w, $y2 - $y1)}]
+                draw::via $xj $yr m2 m3 x
+                lappend ys $yr
+            }
+        } elseif {$net in $outputs} {
+            lassign [lindex [dict get $row_pins $net] 0] layer x1 y1 x2 y2
+            set xr [expr {($x1 + $x2) / 2}]
+            set yr [dict get $row_y $net]
+            hwire $net m2 $yr $xj $xr $thin
+            draw::via $xj $yr m2 m3 x
+            draw::via $xr $yr m2 m3 x
+            vwire $net m3 $xr $yr $y2 [expr {$x2 - $x1}]
+            lappend ys $yr
+        } else {
+            lassign [pin $row_pins $net bottom $row_box astep_residue_dac] layer x1 y1 x2 y2
+            set xr [expr {($x1 + $x2) / 2}]
+            set yl [dict get $level $net]
+            hwire $net m2 $yl $xj $xr $thin
+            draw::via $xj $yl m2 m3 x
+            draw::via $xr $yl m2 m3 x
+            vwire $net m3 $xr $yl $y2 $thin
+            lappend ys $yl
+        }
+        # as wide as the via pads, which sit close on some jogs
+        vwire $net m3 $xj [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] [expr {max($w, 0.4)}]
     }
 
-    # ---- top plates straight up -----------------------------------------
-    foreach net {TOPP TOPN} {
-        lassign [pin $row_ports $net astep_residue_dac] - x1 - x2 y2
-        lassign [pin $core_ports $net $core] layer - y1 - y3
-        set xc [expr {($x1 + $x2) / 2}]
-        set yp [expr {$y_core + ($y1 + $y3) / 2}]
-        vwire $net m4 $xc [expr {$y2 - 0.5}] $yp 0.5
-        join $xc $yp m4 $layer
+    # row ports out of the bottom edge
+    foreach net $drops {
+        set p [pin $row_pins $net any $row_box astep_residue_dac]
+        lassign $p layer x1 y1 x2 y2
+        set xj [dict get $jog $net]
+        set yr [expr {($y1 + $y2) / 2}]
+        hwire $net m2 $yr $xj $x2 [expr {$y2 - $y1}]
+        draw::via $xj $yr m2 m3 x
+        vwire $net m3 $xj $y_bottom $yr $thin
+        draw::pin $net m3 [expr {$xj - $thin / 2}] $y_bottom [expr {$xj + $thin / 2}] \
+            [expr {$y_bottom + 0.5}]
     }
 
-    # ---- ports ------------------------------------------------------------
-    foreach net $edge_left {
-        lassign [pin $row_ports $net astep_residue_dac] layer x1 y1 x2 y2
-        set w  [expr {min([net_width $net], $y2 - $y1)}]
-        set yc [expr {($y1 + $y2) / 2}]
-        hwire $net m2 $yc $x_left $x1 $w
-        if {$layer ne "m2"} {draw::via [expr {($x1 + $x2) / 2}] $yc m2 $layer}
-        draw::pin $net m2 $x_left [expr {$yc - $w / 2}] [expr {$x_left + 0.5}] [expr {$yc + $w / 2}]
+    # ---- top plates ----------------------------------------------------------
+    # TOPN's riser is the outer one and turns above the end of TOPP's.
+    foreach net {TOPP TOPN} xr [list $x_tp $x_tn] {
+        set p [pin $core_pins $net right $core_box $core $x_core $y_core]
+        lassign [middle $p] - yc
+        set q [pin $row_pins $net any $row_box astep_residue_dac]
+        lassign [middle $q] xa ya
+        hwire $net m2 $yc [lindex $p 1] $xr $thin
+        stack [lindex [middle $p] 0] $yc m2 [lindex $p 0]
+        draw::via $xr $yc m2 m4
+        draw::rect m3 [expr {$xr - 0.25}] [expr {$yc - 0.25}] [expr {$xr + 0.25}] [expr {$yc + 0.25}]
+        vwire $net m4 $xr [expr {$yc - 0.2}] [expr {$ya + 0.2}] 0.4
+        hwire $net m4 $ya $xr $xa 0.4
     }
-    foreach net $edge_right {
-        lassign [pin $row_ports $net astep_residue_dac] layer x1 y1 x2 y2
-        set yc [expr {($y1 + $y2) / 2}]
-        hwire $net m2 $yc $x2 $x_right $thin
-        draw::pin $net m2 [expr {$x_right - 0.5}] [expr {$yc - $thin / 2}] $x_right [expr {$yc + $thin / 2}]
-    }
+
+    # ---- ports -----------------------------------------------------------------
+    set labelled $drops
     for {set j 1} {$j <= 15} {incr j} {
-        lassign [pin $row_ports C$j astep_residue_dac] layer x1 y1 x2 y2
+        lassign [pin $row_pins C$j bottom $row_box astep_residue_dac] layer x1 y1 x2 y2
         vwire C$j m3 [expr {($x1 + $x2) / 2}] $y_bottom $y2 [expr {$x2 - $x1}]
         draw::pin C$j m3 $x1 $y_bottom $x2 [expr {$y_bottom + 0.5}]
+        lappend labelled C$j
     }
-    # P1AB reaches no device, so it is a lone pad below the row
-    draw::pin P1AB m3 $x_left $y_bottom [expr {$x_left + 0.5}] [expr {$y_bottom + 0.5}]
-    foreach net $edge_core {
-        lassign [pin $core_ports $net $core] layer x1 y1 x2 y2
-        draw::pin $net $layer [expr {$x_core + $x1}] [expr {$y_core + $y1}] \
-            [expr {$x_core + $x2}] [expr {$y_core + $y2}]
+    foreach net {VDD VSS} {
+        if {[dict get $core_y $net] eq "bottom"} {
+            set p [pin $core_pins $net bottom $core_box $core $x_core $y_core]
+            lassign [middle $p] xc
+            set w [net_width $net]
+            vwire $net m3 $xc $y_bottom [dict get $level $net] $w
+            draw::pin $net m3 [expr {$xc - $w / 2}] $y_bottom [expr {$xc + $w / 2}] \
+                [expr {$y_bottom + 0.5}]
+            lappend labelled $net
+        }
+    }
+    foreach net $outputs {
+        set xj [dict get $jog $net]
+        set y [dict get $core_y $net]
+        draw::pin $net m3 [expr {$xj - $thin / 2}] [expr {$y - 0.5}] [expr {$xj + $thin / 2}] $y
+        lappend labelled $net
+    }
+    set x [expr {$x_core + 1.0}]
+    foreach net $pads {
+        draw::pin $net m3 $x $y_bottom [expr {$x + 0.5}] [expr {$y_bottom + 0.5}]
+        set x [expr {$x + 2.0}]
+        lappend labelled $net
+    }
+    foreach net $ports {
+        if {$net in $labelled} continue
+        foreach side {left top right bottom} {
+            if {[has_pin $core_pins $net $side $core_box]} {
+                draw::pin $net {*}[pin $core_pins $net $side $core_box $core $x_core $y_core]
+                lappend labelled $net
+                break
+            }
+        }
+        if {$net ni $labelled} {
+            error "port $net has no pin"
+        }
     }
 
     check_wires
@@ -331,8 +445,8 @@ proc astep_residue::build {output} {
         gds write [file join $output $cell.gds]
     }
     lassign [bbox astep_residue] x1 y1 x2 y2
-    puts [format "astep_residue: %.1f x %.1f um, core at %.2f %.2f" \
-              [expr {$x2 - $x1}] [expr {$y2 - $y1}] $x_core $y_core]
+    puts [format "astep_residue: %.1f x %.1f um, core at %.2f %.2f, jogs %s" \
+              [expr {$x2 - $x1}] [expr {$y2 - $y1}] $x_core $y_core $order]
 }
 
 # Magic goes on after an error in a script, so a failed build must exit.

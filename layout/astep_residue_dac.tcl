@@ -37,7 +37,7 @@ proc astep_residue_dac::floorplan {} {
         dict set pins $net [expr {$x_half + [dict get $astep_dac_unit::half_pins $net]}]
     }
     dict set pins OUTP [expr {$x_unit1 - 1.0}]
-    dict set pins OUTN [expr {$x_half + $unit + 1.0}]
+    dict set pins OUTN [expr {$x_unit1 - 2.0}]
     return [list $x_unit1 $x_half $pins $pitch]
 }
 
@@ -45,14 +45,13 @@ proc astep_residue_dac::floorplan {} {
 # Array coordinates are the top cell's in x; the array's pin row sits on the
 # unit row's top edge.
 
-proc astep_residue_dac::build {output {tops {}}} {
+proc astep_residue_dac::build {output} {
     draw::start astep_dac_unit $output
     astep_dac_unit::draw_unit
     draw::start astep_dac_half $output
     astep_dac_unit::draw_half
 
     lassign [floorplan] x_unit1 x_half pins pitch
-    set pins [dict merge $pins $tops]
     draw::start astep_capacitor_array $output
     set array_pins [astep_capacitor_array::draw $pins $pitch]
 
@@ -89,7 +88,8 @@ proc astep_residue_dac::build {output {tops {}}} {
         draw::pin $name m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.3
     }
 
-    # array pins: top plates above, feedback plates at the row's ends
+    # array pins: top plates and feedback plates at the left, where the
+    # core sits
     foreach name {TOPP TOPN OUTP OUTN} {
         lassign [dict get $array_pins $name] x1 y1 x2 y2
         draw::pin $name [expr {$name in {TOPP TOPN} ? "m4" : "m3"}] \
