@@ -362,21 +362,31 @@ foreach side {A B} {
     mos::wire m3 0.4 [sx $xF] $yFlo [sx $xF] $yb
 }
 
-# ---- ports -----------------------------------------------------------------
-mos::pin VSS  m1 [expr {$xL - 0.1}] $yR12
-mos::pin VDD  m1 [expr {$xP0 + 0.4}] $yVDD
-mos::pin INP  m2 [expr {$xT0 + 0.2}] $yINP
-mos::pin INN  m2 [mx [expr {$xT0 + 0.2}]] $yINN
-mos::pin CMFB m2 [expr {$xT0 + 0.2}] $yCMFB
-mos::pin COMP m2 [mx [expr {$xT0 + 0.2}]] $yCOMP
-mos::pin NB   m2 [expr {$xT0 + 0.2}] $yNB
-# PB is unused inside; a stub beside NB keeps the bias pins together
-set yPB [expr {$yNB - 0.6}]
-mos::wire m2 0.3 $xT0 $yPB [expr {$xT0 + 1.0}] $yPB
-mos::pin PB   m2 [expr {$xT0 + 0.2}] $yPB
-mos::pin OUTP m3 $xO [expr {$yOUTP1 + 1.0}]
-mos::pin OUTN m3 [mx $xO] [expr {$yOUTN1 + 1.0}]
-mos::pin SENSE m3 $xC [expr {($ySEN + $ySENr) / 2.0}]
+# ---- ports: metal 3 drops to the bottom edge -------------------------------------
+# The core wires every port under the cell, so each net drops to y = 0 in
+# metal 3, clear of the capacitor columns.
+set yPB [expr {$yNB - 0.6}]                 ;# PB is unused inside
+mos::wire m2 0.3 $xT0 $yPB 29.2 $yPB
+proc drop {name x y {from m2} {label 1}} {
+    mos::via $x $y $from m3
+    mos::rect m3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $y
+    if {$label} {mos::pin $name m3 $x 0.2}
+}
+mos::rect m3 [expr {$xO - 0.2}] 0 [expr {$xO + 0.2}] $yOUTP1
+mos::rect m3 [expr {[mx $xO] - 0.2}] 0 [expr {[mx $xO] + 0.2}] $yOUTN1
+mos::pin OUTP m3 $xO 0.2
+mos::pin OUTN m3 [mx $xO] 0.2
+drop VSS   $xL $yR12 m1
+drop VSS   $xR $yR12 m1 0
+drop INP   26.0 $yINP
+drop INN   [mx 26.0] $yINN
+drop NB    27.4 $yNB
+drop PB    28.8 $yPB
+drop VDD   30.2 $yVDD m1
+drop VDD   [mx 30.2] $yVDD m1 0
+drop COMP  31.6 $yCOMP
+drop CMFB  [mx 31.6] $yCMFB
+drop SENSE [expr {$xC + 2.3}] $ySEN
 
 select top cell
 puts "astep_ota: [mos::size] um"

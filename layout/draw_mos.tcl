@@ -239,3 +239,23 @@ proc mos::tap {kind x1 y1 x2 y2} {
     rect mcon $a $b $e $f
     rect m1 $x1 $y1 $x2 $y2
 }
+
+# ---- subcells --------------------------------------------------------------
+
+# Port labels of a written .mag: dict name -> {x y layer}, in the cell's um.
+# A name labelled twice keeps its first label.
+proc mos::ports {file} {
+    set f [open $file]
+    set unit 0.01
+    set out [dict create]
+    while {[gets $f line] >= 0} {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {set unit [expr {0.01 * $a / $b}]}
+        if {[regexp {^[rf]label (\S+) (?:\S+ )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (?:.* )?(\S+)$} $line -> lay a b c d name]} {
+            if {![dict exists $out $name]} {
+                dict set out $name [list [expr {($a + $c) / 2.0 * $unit}] [expr {($b + $d) / 2.0 * $unit}] $lay]
+            }
+        }
+    }
+    close $f
+    return $out
+}
