@@ -5,7 +5,7 @@
 # into build/layout; a cell that places others loads theirs from there.
 
 MAGIC_CORE := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CORE_CELLS := astep_ota astep_bootstrap astep_cm_replica astep_residue_core
+CORE_CELLS := astep_ota astep_bootstrap astep_cm_replica astep_residue_logic astep_residue_core
 CORE_MAG   := $(CORE_CELLS:%=build/layout/%.mag)
 
 .PHONY: layout layout-core
