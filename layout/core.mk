@@ -5,15 +5,17 @@
 # into build/layout; a cell that places others loads theirs from there.
 
 MAGIC_CORE := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CORE_CELLS := astep_ota astep_bootstrap astep_cm_replica astep_residue_logic astep_residue_core
+CORE_CELLS := astep_ota astep_bootstrap astep_cm_replica astep_residue_logic astep_residue_cmfb \
+              astep_residue_core
 CORE_MAG   := $(CORE_CELLS:%=build/layout/%.mag)
 
 .PHONY: layout layout-core
 layout: layout-core
 layout-core: $(CORE_MAG)
 
-build/layout/astep_residue_core.mag: \
-    build/layout/astep_ota.mag build/layout/astep_bootstrap.mag build/layout/astep_cm_replica.mag
+# The switch cell reads the OTA's port positions; the core places every cell.
+build/layout/astep_residue_cmfb.mag: build/layout/astep_ota.mag
+build/layout/astep_residue_core.mag: $(filter-out build/layout/astep_residue_core.mag,$(CORE_MAG))
 
 # Magic exits 0 after a script error, so the cell must appear.
 $(CORE_MAG): build/layout/%.mag: layout/%.tcl layout/draw_mos.tcl

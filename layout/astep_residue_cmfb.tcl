@@ -1,0 +1,196 @@
+# ----------------------------------------------------------------------
+# astep_residue_cmfb.tcl  CMFB and auto-zero switches under the OTA
+# ----------------------------------------------------------------------
+#
+# The cell sits under astep_ota, whose ports drop to its bottom edge in
+# metal 3; the same drops continue here from the top edge to a channel of
+# metal 2 tracks. Under the channel: the CMFB capacitors, P side left and
+# N side mirrored right, and the switch row between them. Nets to the
+# bootstraps, replica and bias leave on the left edge, the amplifier's
+# inputs and outputs and PB on the right edge.
+
+source [file join [file dirname [info script]] draw_mos.tcl]
+
+drc off
+snap internal
+load astep_residue_cmfb
+
+set nfet sky130_fd_pr__nfet_01v8
+set mim  sky130_fd_pr__cap_mim_m3_1
+
+set xMid  49.0                              ;# switch row axis, under the OTA's axis
+set xOta  [expr {$xMid - 40.3}]             ;# OTA origin in this cell
+set ota   [mos::ports astep_ota.mag]
+proc ota_x {name} {return [expr {$::xOta + [lindex [dict get $::ota $name] 0]}]}
+proc mx {x} {return [expr {2.0 * $::xMid - $x}]}
+
+# ---- switch row ------------------------------------------------------------
+# Strips left to right, gate net, width. Adjacent strips on one net share
+# a metal 1 jumper under the row.
+set ySw 1.8
+set row {
+    XMRCP {CMX RBOTP}    P1A    1  -8.5
+    XMRNP {RBOTP REP}    P2     1  -6.7
+    XMRVP {CMREF RTOPP}  GATECM 1  -4.9
+    XMROP {RTOPP OUTP}   GATEAZ 1  -3.1
+    XMAZP {OUTP TOPP}    GATEAZ 4  -1.3
+    XMAZN {TOPN OUTN}    GATEAZ 4   1.3
+    XMRON {OUTN RTOPN}   GATEAZ 1   3.1
+    XMRVN {RTOPN CMREF}  GATECM 1   4.9
+    XMRNN {REP RBOTN}    P2     1   6.7
+    XMRCN {RBOTN CMX}    P1A    1   8.5
+}
+set swTop 0
+foreach {inst nets g w dx} $row {
+    set d($inst) [mos::place $nfet $inst [expr {$xMid + $dx - 0.365}] $ySw \
+                      [list w $w l 0.15 nf 1 guard 0 topc 1 botc 0]]
+    set swTop [expr {max($swTop, [lindex [dict get $d($inst) bbox] 3])}]
+}
+
+# ---- substrate tap and jumpers under the row ---------------------------------
+set yTap  0.5
+set yJump [expr {$ySw - 0.45}]
+set xT0 [expr {$xMid - 9.3}]
+set xT1 [mx $xT0]
+mos::tap p $xT0 [expr {$yTap - 0.25}] $xT1 [expr {$yTap + 0.25}]
+
+# Each net's metal 3 riser starts at the jumper level: at a lone strip, or
+# midway along a jumper.
+set riser [dict create]
+set prev {}
+foreach {inst nets g w dx} $row {
+    foreach j {0 1} net $nets {
+        lassign [mos::strip $d($inst) $j] x y1
+        mos::rect m1 [expr {$x - 0.115}] [expr {$yJump - 0.115}] [expr {$x + 0.115}] $y1
+        if {$j == 0 && [lindex $prev 0] eq $net} {
+            set a [lindex $prev 1]
+            mos::rect m1 [expr {$a - 0.115}] [expr {$yJump - 0.115}] [expr {$x + 0.115}] [expr {$yJump + 0.115}]
+            dict lappend riser $net [expr {($a + $x) / 2.0}]
+            set prev {}
+            continue
+        }
+        if {[llength $prev]} {dict lappend riser {*}$prev}
+        set prev [list $net $x]
+    }
+}
+dict lappend riser {*}$prev
+dict lappend riser VSS $xMid
+mos::via $xMid $yTap m1 m3
+
+# ---- capacitors: Cr outside, Ccm inside; N side mirrored ---------------------------
+# Ccm's strip faces the switch row; capm keeps 1.34 um from every riser.
+set yCap 0.0
+set c(CCMP) [mos::place $mim XCCMP 0 -100 {w 12 l 12}]
+set wC [expr {[lindex [dict get $c(CCMP) bbox] 2] - [lindex [dict get $c(CCMP) bbox] 0]}]
+proc drop_inst {inst} {select cell $inst; delete; select clear}
+drop_inst XCCMP
+set xC1 [expr {$xMid - 10.45 - $wC}]
+set c(CCMP) [mos::place $mim XCCMP $xC1 $yCap {w 12 l 12}]
+set c(CCMN) [mos::place $mim XCCMN [mx [expr {$xC1 + $wC}]] $yCap {w 12 l 12} 1]
+set c(CRP)  [mos::place $mim XCRP 0 -100 {w 21 l 21}]
+set wR [expr {[lindex [dict get $c(CRP) bbox] 2] - [lindex [dict get $c(CRP) bbox] 0]}]
+drop_inst XCRP
+set xR1 [expr {$xC1 - 1.6 - $wR}]
+set c(CRP)  [mos::place $mim XCRP $xR1 $yCap {w 21 l 21}]
+set c(CRN)  [mos::place $mim XCRN [mx [expr {$xR1 + $wR}]] $yCap {w 21 l 21} 1]
+set capTop [lindex [dict get $c(CRP) bbox] 3]
+set W [mx $xR1]
+
+proc span_x {cap lay} {
+    set rs [mos::layer_rects $cap $lay]
+    set a 1e9
+    set b -1e9
+    foreach r $rs {
+        set a [expr {min($a, [lindex $r 0])}]
+        set b [expr {max($b, [lindex $r 2])}]
+    }
+    return [list $a $b]
+}
+proc top_y {cap lay} {
+    set t -1e9
+    foreach r [mos::layer_rects $cap $lay] {set t [expr {max($t, [lindex $r 3])}]}
+    return $t
+}
+# plate entries: top plate at the middle of capm, bottom plate at the strip
+set entry [dict create]
+foreach {key top bottom} {CCMP OUTP CMX CCMN OUTN CMX CRP RTOPP RBOTP CRN RTOPN RBOTN} {
+    lassign [span_x $c($key) mimcap] a b
+    lassign [span_x $c($key) via3] s1 s2
+    dict lappend entry $top    [list [expr {($a + $b) / 2.0}] [top_y $c($key) mimcap]]
+    dict lappend entry $bottom [list [expr {($s1 + $s2) / 2.0}] [top_y $c($key) via3]]
+}
+
+# ---- channel: one metal 2 track a net, bottom up ---------------------------------
+set order {
+    {RTOPP RTOPN} {RBOTP RBOTN} CMX OUTP OUTN TOPP TOPN REP CMREF P2 P1A GATECM
+    PB GATEAZ SENSE NB VDD VSS
+}
+set west {REP CMREF P2 P1A GATECM GATEAZ SENSE NB VDD VSS}
+set east {OUTP OUTN TOPP TOPN PB}
+set y [expr {max($capTop + 1.9, $swTop + 0.6)}]
+set yT [dict create]
+foreach group $order {
+    foreach net $group {dict set yT $net $y}
+    set y [expr {$y + ($group in {VDD VSS} ? 0.85 : 0.7)}]
+}
+set H [expr {$y - 0.2}]
+
+# drops from the OTA: its port names to this cell's nets
+set drops [dict create]
+foreach {port net} {OUTP OUTP VSS VSS INP TOPN NB NB PB PB VDD VDD COMP GATEAZ
+                    SENSE SENSE CMFB CMX INN TOPP OUTN OUTN} {
+    dict lappend drops $net [ota_x $port]
+}
+# second VDD and VSS drops mirror the first
+dict lappend drops VDD [mx [ota_x VDD]]
+dict lappend drops VSS [mx [ota_x VSS]]
+
+set xs [dict create]
+dict for {net xl} $drops {
+    set yt [dict get $yT $net]
+    foreach x $xl {
+        mos::via $x $yt m2 m3
+        mos::rect m3 [expr {$x - 0.2}] $yt [expr {$x + 0.2}] $H
+        dict lappend xs $net $x
+    }
+}
+dict for {net xl} $riser {
+    set yt [dict get $yT $net]
+    foreach x $xl {
+        set y0 [expr {$net eq "VSS" ? $yTap : $yJump}]
+        if {$net ne "VSS"} {mos::via $x $y0 m1 m3}
+        mos::via $x $yt m2 m3
+        mos::wire m3 0.55 $x $y0 $x $yt
+        dict lappend xs $net $x
+    }
+}
+foreach {inst nets g w dx} $row {
+    dict lappend xs $g [mos::gate $d($inst) [dict get $yT $g]]
+}
+dict for {net es} $entry {
+    set yt [dict get $yT $net]
+    foreach e $es {
+        lassign $e x y0
+        mos::wire m4 0.6 $x [expr {$y0 - 1.0}] $x $yt
+        mos::via $x $yt m2 m4
+        dict lappend xs $net $x
+    }
+}
+dict for {net xl} $xs {
+    set y  [dict get $yT $net]
+    set a  [expr {[tcl::mathfunc::min {*}$xl] - 0.15}]
+    set b  [expr {[tcl::mathfunc::max {*}$xl] + 0.15}]
+    if {$net in $west} {set a 0}
+    if {$net in $east} {set b $W}
+    set h [expr {$net in {VDD VSS} ? 0.25 : 0.15}]
+    mos::rect m2 $a [expr {$y - $h}] $b [expr {$y + $h}]
+}
+foreach net $west {mos::pin $net m2 0.1 [dict get $yT $net]}
+foreach net $east {mos::pin $net m2 [expr {$W - 0.1}] [dict get $yT $net]}
+mos::pin CMX m3 [ota_x CMFB] [expr {$H - 0.2}]
+
+select top cell
+puts "astep_residue_cmfb: [mos::size] um"
+writeall force
+gds write astep_residue_cmfb.gds
+quit -noprompt
