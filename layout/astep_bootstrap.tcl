@@ -154,8 +154,8 @@ mos::via $xTT $yPTOP m2 m4
 mos::wire m4 0.5 $xTT $yPTOP $xTT [expr {$yCap + 1.5}]
 
 # ---- ports ---------------------------------------------------------------
-mos::pin VSS  m1 0.06 $yVSS
-mos::pin VDD  m1 0.06 $yVDD
+mos::pin VSS m1 0.15 $yVSS
+mos::pin VDD m1 0.15 $yVDD
 mos::pin PHASE m2 0.2 $yPH
 mos::pin GATE m2 [expr {$W - 0.2}] $yGA
 mos::pin IN   m2 [expr {$W - 0.2}] $yIN

@@ -177,8 +177,8 @@ mos::wire m4 0.6 $xDR $yRtop [mid_x $c(CCR)] $yRtop
 mos::wire m4 0.5 [mid_x $c(CCR)] $yRtop [mid_x $c(CCR)] $yPlate
 
 # ---- ports ---------------------------------------------------------------------------
-mos::pin VSS    m1 0.06 $yVSS
-mos::pin VDD    m1 0.06 $yVDD
+mos::pin VSS   m1 0.15 $yVSS
+mos::pin VDD   m1 0.15 $yVDD
 mos::pin NB     m2 [expr {$W - 0.2}] $yNB
 mos::pin CMREF  m2 [expr {$W - 0.2}] $yCMREF
 mos::pin REP    m2 [expr {$W - 0.2}] $yREPG

@@ -179,8 +179,8 @@ dict for {net y} $yOut {
 mos::rect m2 [expr {[dict get $rx SAMPLEB] - 0.15}] [expr {$yO7 - 0.15}] $W [expr {$yO7 + 0.15}]
 
 # ---- ports --------------------------------------------------------------------------------
-mos::pin VSS m1 0.06 $yVSS
-mos::pin VDD m1 0.06 $yVDD
+mos::pin VSS m1 0.15 $yVSS
+mos::pin VDD m1 0.15 $yVDD
 foreach net {CAL P1B P2 CALS} {mos::pin $net m2 0.1 [dict get $yG $net]}
 dict for {net y} $yOut {mos::pin $net m2 [expr {$W - 0.1}] $y}
 mos::pin SAMPLEB m2 [expr {$W - 0.1}] $yO7

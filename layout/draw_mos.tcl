@@ -90,9 +90,10 @@ proc mos::size {} {
     return [format "%.2f x %.2f" [expr {($c - $a) / double($grid)}] [expr {($d - $b) / double($grid)}]]
 }
 
-# Port label on metal at x y.
+# Port label on metal at x y, on a square of that metal.
 proc mos::pin {name lay x y} {
     variable layer
+    rect $lay [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     area $x $y $x $y
     label $name c $layer($lay)
     port make
@@ -258,4 +259,40 @@ proc mos::ports {file} {
     }
     close $f
     return $out
+}
+
+# Place an instance of a written cell with its bounding box's lower left
+# at x y, mirrored left to right if flip. Returns a dict: bbox, and the
+# cell's own bbox and flip, for mos::at.
+proc mos::place_cell {cell inst x y {flip 0}} {
+    variable grid
+    getcell $cell child 0 0 parent 0 0
+    identify $inst
+    select cell $inst
+    lassign [::magic::box values] a b c d
+    set own [list [expr {$a / double($grid)}] [expr {$b / double($grid)}] \
+                  [expr {$c / double($grid)}] [expr {$d / double($grid)}]]
+    if {$flip} {sideways}
+    move to [i $x] [i $y]
+    lassign [::magic::box values] a b c d
+    select clear
+    set bbox [list [expr {$a / double($grid)}] [expr {$b / double($grid)}] \
+                   [expr {$c / double($grid)}] [expr {$d / double($grid)}]]
+    return [dict create bbox $bbox own $own flip $flip]
+}
+
+# A point x y of a placed cell's own coordinates, in the parent's.
+proc mos::at {placed x y} {
+    lassign [dict get $placed bbox] bx by
+    lassign [dict get $placed own] ox oy ox2
+    if {[dict get $placed flip]} {
+        return [list [expr {$bx + $ox2 - $x}] [expr {$by + $y - $oy}]]
+    }
+    return [list [expr {$bx + $x - $ox}] [expr {$by + $y - $oy}]]
+}
+
+# A port of a placed cell, from its .mag: x y in the parent's coordinates.
+proc mos::port_at {placed file name} {
+    lassign [dict get [ports $file] $name] x y
+    return [at $placed $x $y]
 }
