@@ -83,6 +83,16 @@ proc astep_residue::pin {pins net side box cell {dx 0} {dy 0}} {
                 left   [expr {$x1 < $bx1 + 0.5}] right [expr {$x2 > $bx2 - 0.5}] \
                 bottom [expr {$y1 < $by1 + 0.5}] top   [expr {$y2 > $by2 - 0.5}]]
             if {[dict get $on $side]} {
+                # a point label grows a stub out of the cell, where it can
+                # touch nothing else of the cell
+                if {$x1 == $x2 && $y1 == $y2} {
+                    switch $side {
+                        left   {set x1 [expr {$x1 - 0.5}]; set y1 [expr {$y1 - 0.15}]; set y2 [expr {$y2 + 0.15}]}
+                        right  {set x2 [expr {$x2 + 0.5}]; set y1 [expr {$y1 - 0.15}]; set y2 [expr {$y2 + 0.15}]}
+                        bottom {set y1 [expr {$y1 - 0.5}]; set x1 [expr {$x1 - 0.15}]; set x2 [expr {$x2 + 0.15}]}
+                        top    {set y2 [expr {$y2 + 0.5}]; set x1 [expr {$x1 - 0.15}]; set x2 [expr {$x2 + 0.15}]}
+                    }
+                }
                 return [list $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
                             [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
             }
