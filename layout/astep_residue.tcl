@@ -254,8 +254,9 @@ proc astep_residue::build {output} {
     lassign $row_box ax1 ay1 ax2 ay2
 
     # ---- floorplan ---------------------------------------------------------
-    # The jogs fill the gap from the array's left edge; the TOPP and TOPN
-    # risers sit nearest the array, above every jog.
+    # The jogs fill the gap from the array's left edge. The TOPP and TOPN
+    # risers sit next to the core, above every jog, so that the top plates
+    # leave the core's pins on metal 4 at once.
     set core_y [dict create]
     set row_y  [dict create]
     foreach net [concat $buses $under $outputs] {
@@ -286,9 +287,7 @@ proc astep_residue::build {output} {
     }
     set order [jog_order $heights $row_y]
 
-    set x_tp [expr {$ax1 - $margin}]
-    set x_tn [expr {$x_tp - $spread}]
-    set x [expr {$x_tn - $margin}]
+    set x [expr {$ax1 - $margin}]
     set jog [dict create]
     set before ""
     foreach net [lreverse $order] {
@@ -298,7 +297,9 @@ proc astep_residue::build {output} {
         dict set jog $net $x
         set before $net
     }
-    set x_core [expr {$x - $margin - [lindex $core_box 2]}]
+    set x_tp [expr {$x - $margin}]
+    set x_tn [expr {$x_tp - $spread}]
+    set x_core [expr {$x_tn - $margin - [lindex $core_box 2]}]
     set y_core 0.0
     set gap_edge [expr {$x_core + [lindex $core_box 2]}]
 
