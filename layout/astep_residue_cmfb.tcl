@@ -121,8 +121,10 @@ foreach {key top bottom} {CCMP OUTP CMX CCMN OUTN CMX CRP RTOPP RBOTP CRN RTOPN 
 }
 
 # ---- channel: one metal 2 track a net, bottom up ---------------------------------
+# A VSS track between the outputs and the summing nodes keeps OUTN from
+# coupling into TOPP, which would add to one side's feedback capacitance.
 set order {
-    {RTOPP RTOPN} {RBOTP RBOTN} CMX OUTP OUTN TOPP TOPN REP CMREF P2 P1A GATECM
+    {RTOPP RTOPN} {RBOTP RBOTN} CMX OUTP OUTN SHIELD TOPP TOPN REP CMREF P2 P1A GATECM
     PB GATEAZ SENSE NB VDD VSS
 }
 set west {REP CMREF P2 P1A GATECM GATEAZ SENSE NB VDD VSS}
@@ -185,6 +187,9 @@ dict for {net xl} $xs {
     set h [expr {$net in {VDD VSS} ? 0.25 : 0.15}]
     mos::rect m2 $a [expr {$y - $h}] $b [expr {$y + $h}]
 }
+set y [dict get $yT SHIELD]
+mos::rect m2 [expr {[ota_x OUTP] - 0.5}] [expr {$y - 0.15}] $W [expr {$y + 0.15}]
+mos::via $xMid $y m2 m3
 foreach net $west {mos::pin $net m2 0.1 [dict get $yT $net]}
 foreach net $east {mos::pin $net m2 [expr {$W - 0.1}] [dict get $yT $net]}
 mos::pin CMX m3 [ota_x CMFB] [expr {$H - 0.2}]

@@ -47,11 +47,13 @@
 #   | SAMPLEB | right  | y 18.06  | m2    |
 #   | OUTP    | right  | y 44.90  | m2    |
 #   | OUTN    | right  | y 45.60  | m2    |
-#   | TOPP    | right  | y 46.30  | m2    |
-#   | TOPN    | right  | y 47.00  | m2    |
-#   | PB      | right  | y 51.20  | m2    |
+#   | TOPP    | right  | y 47.00  | m2    |
+#   | TOPN    | right  | y 47.70  | m2    |
+#   | PB      | right  | y 51.90  | m2    |
 #
-# VSS and VDD straps (m3, 0.8 wide) run the full height. The VSS rail (m1,
+# A VSS track (m2, y 46.30) between OUTN and TOPP also reaches the right
+# edge, to shield the summing nodes from the outputs on their way to the
+# array. VSS and VDD straps (m3, 0.8 wide) run the full height. The VSS rail (m1,
 # y 0.13 to 0.63) and the VDD rail (m1, y 18.56 to 19.06) also reach both
 # side edges.
 
