@@ -2,13 +2,17 @@
 # astep_residue_core.tcl  active core of the residue stage
 # ----------------------------------------------------------------------
 #
-# Floorplan, x to the right where the array and the DAC row sit:
+# Floorplan, the array and the DAC row to the right:
 #
-#   replica            |
-#   BCM (mirrored) BAZ |         astep_ota
-#   BINP (mirrored) BINN |
-#                 V    | astep_residue_cmfb (switches, CMFB capacitors)
-#   phase logic   | bus band to the DAC row
+#   +------------------+--+------------------------------+
+#   | replica          |  |                              |
+#   | BCM (mirrored)   |  |          astep_ota           |
+#   |   gap  BAZ       |V |                              |
+#   | BINP (mirrored)  |  +------------------------------+
+#   |   BINN           |  |      astep_residue_cmfb      |
+#   +------------------+--+------------------------------+
+#   | phase logic | bus band to the DAC row              |
+#   +-------------+--------------------------------------+
 #
 # V is a column of metal 3 verticals with the VSS and VDD straps. Channels
 # H0, H1 and H2 of metal 2 tracks sit under each pair of bootstraps and

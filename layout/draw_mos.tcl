@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# draw_mos.tcl  Magic drawing procedures for the residue core: kit devices, wires, vias
+# draw_mos.tcl  Magic procedures for kit devices, wires and vias
 # ----------------------------------------------------------------------
 #
 # Coordinates are in um. Magic's sky130A grid is 0.005 um (magscale 1 2),
