@@ -2,13 +2,17 @@
 # astep_residue_core.tcl  active core of the residue stage
 # ----------------------------------------------------------------------
 #
-# Floorplan, x to the right where the array and the DAC row sit:
+# Floorplan, the array and the DAC row to the right:
 #
-#   replica            |
-#   BCM (mirrored) BAZ |         astep_ota
-#   BINP (mirrored) BINN |
-#                 V    | astep_residue_cmfb (switches, CMFB capacitors)
-#   phase logic   | bus band to the DAC row
+#   +------------------+--+------------------------------+
+#   | replica          |  |                              |
+#   | BCM (mirrored)   |  |          astep_ota           |
+#   |   gap  BAZ       |V |                              |
+#   | BINP (mirrored)  |  +------------------------------+
+#   |   BINN           |  |      astep_residue_cmfb      |
+#   +------------------+--+------------------------------+
+#   | phase logic | bus band to the DAC row              |
+#   +-------------+--------------------------------------+
 #
 # V is a column of metal 3 verticals with the VSS and VDD straps. Channels
 # H0, H1 and H2 of metal 2 tracks sit under each pair of bootstraps and
@@ -47,11 +51,13 @@
 #   | SAMPLEB | right  | y 18.06  | m2    |
 #   | OUTP    | right  | y 44.90  | m2    |
 #   | OUTN    | right  | y 45.60  | m2    |
-#   | TOPP    | right  | y 46.30  | m2    |
-#   | TOPN    | right  | y 47.00  | m2    |
-#   | PB      | right  | y 51.20  | m2    |
+#   | TOPP    | right  | y 47.00  | m2    |
+#   | TOPN    | right  | y 47.70  | m2    |
+#   | PB      | right  | y 51.90  | m2    |
 #
-# VSS and VDD straps (m3, 0.8 wide) run the full height. The VSS rail (m1,
+# A VSS track (m2, y 46.30) between OUTN and TOPP also reaches the right
+# edge, to shield the summing nodes from the outputs on their way to the
+# array. VSS and VDD straps (m3, 0.8 wide) run the full height. The VSS rail (m1,
 # y 0.13 to 0.63) and the VDD rail (m1, y 18.56 to 19.06) also reach both
 # side edges.
 
