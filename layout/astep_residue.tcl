@@ -37,7 +37,7 @@ namespace eval astep_residue {
     variable thin  0.3
     variable pitch 0.8     ;# jogs and levels
     variable margin 2.0
-    variable spread 4.0    ;# between the TOPP and TOPN risers
+    variable spread 8.0    ;# between the TOPP and TOPN risers
     variable wires {}
 }
 
