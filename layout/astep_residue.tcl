@@ -268,7 +268,7 @@ proc astep_residue::build {output} {
     }
     foreach net $buses {
         foreach p [dict get $row_pins $net] {
-            dict lappend row_y $net [lindex [middle [concat - [lrange $p 1 end]]] 1]
+            dict lappend row_y $net [lindex [middle $p] 1]
         }
     }
     # The outer feedback pin is reached on a wire below the pins' row.
