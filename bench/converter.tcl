@@ -86,7 +86,7 @@ set deck [open [file join $folder converter.sp] w]
 puts $deck "astep converter at $corner"
 puts $deck ".include $header"
 puts $deck ".include $netlist"
-foreach level {astep_residue astep_flash_coarse astep_flash_fine astep_logic_cosim astep_core astep} {
+foreach level {astep_flash_coarse astep_flash_fine astep_logic_cosim astep_core astep} {
     puts $deck ".include [file join $root spice $level.spice]"
 }
 puts $deck "

@@ -3,6 +3,10 @@ residue stage settling, switch resistance, gain, calibration residue and common 
 * residue.sp  residue stage with fine-flash load, full-scale step
 * ----------------------------------------------------------------------
 .include spice/astep_residue.spice
+* bench parts outside the stage: bias, one measured unit and its bootstrap
+.include spice/astep_bias.spice
+.include spice/astep_bootstrap.spice
+.include spice/astep_dac_unit.spice
 
 * ---- supplies and references -----------------------------------------
 * Each reference enters through 10 ohm onto 1 nF of decoupling at the pin.

@@ -24,10 +24,4 @@ XMHG     HOLD     GATE     BOTTOM   VSS      sky130_fd_pr__nfet_01v8 W=0.5   L=0
 XMOFF1   GATE     VDD      DISCHARGE VSS      sky130_fd_pr__nfet_01v8 W=2     L=0.15  ad=0.58    as=0.58    pd=4.58    ps=4.58  $ limits VDS of XMOFF2
 XMOFF2   DISCHARGE OFF      VSS      VSS      sky130_fd_pr__nfet_01v8 W=2     L=0.15  ad=0.58    as=0.58    pd=4.58    ps=4.58  $ gate to VSS while off
 
-CWOFF    OFF      VSS      2f  $ wire estimate
-CWTOP    TOP      VSS      3f  $ wire estimate
-CWBOT    BOTTOM   VSS      3f  $ wire estimate
-CWHOLD   HOLD     VSS      2f  $ wire estimate
-CWDIS    DISCHARGE VSS      1f  $ wire estimate
-
 .ends astep_bootstrap

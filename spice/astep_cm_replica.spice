@@ -27,9 +27,4 @@ XMDR     REP      MIRROR   VDD      VDD      sky130_fd_pr__pfet_01v8 W=10    L=2
 XCCR     DRAIN    REP      sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF, crossover near 20 MHz
 XCDR     REP      VSS      sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF
 
-CWDRAIN  DRAIN    VSS      5f  $ wire estimate
-CWREP    REP      VSS      10f  $ wire estimate
-CWTAILR  TAILR    VSS      2f  $ wire estimate
-CWMIRROR MIRROR   VSS      2f  $ wire estimate
-
 .ends astep_cm_replica

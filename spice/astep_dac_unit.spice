@@ -41,9 +41,4 @@ XMRN     PLATEP   DOWN     VREFN    VSS      sky130_fd_pr__nfet_01v8 W=0.5   L=0
 XMSN     PLATEN   UP       VREFN    VSS      sky130_fd_pr__nfet_01v8 W=0.5   L=0.15  ad=0.145   as=0.145   pd=1.58    ps=1.58
 XMSP     PLATEN   DOWNB    VREFP    VDD      sky130_fd_pr__pfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
 
-CWPLP    PLATEP   VSS      2f  $ wire estimate
-CWPLN    PLATEN   VSS      2f  $ wire estimate
-CWUPB    UPB      VSS      1f  $ wire estimate
-CWDOWN   DOWN     VSS      1f  $ wire estimate
-
 .ends astep_dac_unit

@@ -53,15 +53,4 @@ XMXB     OUTN     COMP     EXTRAB   VSS      sky130_fd_pr__nfet_01v8 W=4     L=0
 * bias user has the same pins. SENSE is a port for the CMFB replica, which
 * copies the second stage at the first stage's common mode.
 
-CWTAIL   TAIL     VSS      5f  $ wire estimate
-CWFN     FIRSTN   VSS      10f  $ wire estimate
-CWFP     FIRSTP   VSS      10f  $ wire estimate
-CWSEN    SENSE    VSS      5f  $ wire estimate
-CWZA     ZEROA    VSS      3f  $ wire estimate
-CWZB     ZEROB    VSS      3f  $ wire estimate
-CWXZA    EXTRAZA  VSS      3f  $ wire estimate
-CWXZB    EXTRAZB  VSS      3f  $ wire estimate
-CWXA     EXTRAA   VSS      3f  $ wire estimate
-CWXB     EXTRAB   VSS      3f  $ wire estimate
-
 .ends astep_ota

@@ -188,36 +188,7 @@ XCP15B   TOPP     PLATEP15 sky130_fd_pr__cap_mim_m3_1 w=4 l=2
 XCN15A   TOPN     PLATEN15 sky130_fd_pr__cap_mim_m3_1 w=4 l=2
 XCN15B   TOPN     PLATEN15 sky130_fd_pr__cap_mim_m3_1 w=4 l=2
 
-* ---- wire estimates ----------------------------------------------------
-CWTOPP   TOPP     VSS      25f  $ wire estimate
-CWTOPN   TOPN     VSS      25f  $ wire estimate
-CWOUTP   OUTP     VSS      30f  $ wire estimate
-CWOUTN   OUTN     VSS      30f  $ wire estimate
-CWCMX    CMX      VSS      10f  $ wire estimate
-CWSENSE  SENSE    VSS      5f  $ wire estimate
-CWGATEINP GATEINP  VSS      15f  $ wire estimate
-CWGATEINN GATEINN  VSS      15f  $ wire estimate
-CWGATEAZ GATEAZ   VSS      15f  $ wire estimate
-CWGATECM GATECM   VSS      5f  $ wire estimate
-CWRTOPP  RTOPP    VSS      2f  $ wire estimate
-CWRTOPN  RTOPN    VSS      2f  $ wire estimate
-CWRBOTP  RBOTP    VSS      2f  $ wire estimate
-CWRBOTN  RBOTN    VSS      2f  $ wire estimate
-CWPLATEP16A PLATEP16A VSS      2f  $ wire estimate
-CWPLATEP16B PLATEP16B VSS      2f  $ wire estimate
-CWPLATEN16A PLATEN16A VSS      2f  $ wire estimate
-CWPLATEN16B PLATEN16B VSS      2f  $ wire estimate
-CWSAMPLE SAMPLE   VSS      5f  $ wire estimate
-CWSAMPLEB SAMPLEB  VSS      30f  $ wire estimate
-CWFORCE  FORCE    VSS      20f  $ wire estimate
-CWP2     P2       VSS      30f  $ wire estimate
-CWP2B    P2B      VSS      30f  $ wire estimate
-CWCALS   CALS     VSS      20f  $ wire estimate
-CWP1CAL  P1CAL    VSS      5f  $ wire estimate
-CWP1CALB P1CALB   VSS      5f  $ wire estimate
-CWHALF   HALF     VSS      2f  $ wire estimate
-CWHALFB  HALFB    VSS      2f  $ wire estimate
-CWVREFP  VREFP    VSS      40f  $ wire estimate
-CWVREFN  VREFN    VSS      40f  $ wire estimate
+* Drawn in layout/astep_residue.tcl; benches simulate the extraction, so
+* no wire estimates stand here.
 
 .ends astep_residue
