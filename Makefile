@@ -61,6 +61,8 @@ crossings:
 	    for corner in $(CROSSINGS); do \
 	        signoff sim bench/crossings.toml $$bench --corner $$corner \
 	            | tee build/crossings/$$bench.$$corner.txt; \
+	        cp build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/run.log \
+	            build/crossings/$$bench.$$corner.log; \
 	    done; \
 	done
 
