@@ -28,9 +28,16 @@ file mkdir $folder
 
 set period      [expr {1.0 / $fclk}]
 set lsb         [expr {($vrefp - $vrefn) * 2.0 / 256}]
-set ramp        0.5e-6
-set reset_low   [expr {$ramp + 2e-6}]
+set supply_step 10e-9
 set edge        200e-12
+
+# RST_N stays low for exactly the datasheet's minimum after the supply
+# step. It must rise while CLK is high, so F1 is the next fall.
+set reset_low     2.0e-6
+set reset_release [expr {$supply_step + $reset_low}]
+set release_cycle [expr {int(floor($reset_release / $period))}]
+set phase [expr {$reset_release / $period - $release_cycle}]
+if {$phase < 0.02 || $phase > 0.45} { error "converter: RST_N must rise while CLK is high" }
 
 # Code centres across full scale, ordered so that the coarse count k
 # changes at every conversion.
@@ -43,14 +50,11 @@ set levels [concat $levels $overrange]
 
 # CLK falls at (n + 0.5) period and rises at whole periods.
 proc clock_fall {n} { expr {($n + 0.5) * $::period} }
-set release_cycle [expr {int(ceil($reset_low / $period))}]
-set reset_release [expr {$release_cycle * $period + 0.25 * $period}]
-# RST_N rises a quarter period into CLK high, so F1 is the next fall.
 set conversion0   [expr {$release_cycle + 5}]
 set stop          [expr {[clock_fall [expr {$conversion0 + [llength $levels]}]] + 0.5 * $period + 5e-9}]
 
-set pwl_p "0 0 $ramp $vcm"
-set pwl_n "0 0 $ramp $vcm"
+set pwl_p "0 0 $supply_step $vcm"
+set pwl_n "0 0 $supply_step $vcm"
 set index 0
 foreach level $levels {
     set start [expr {[clock_fall [expr {$conversion0 + $index - 1}]] + 10e-9}]
@@ -78,7 +82,7 @@ if {[catch {exec iverilog -g2012 -o $vvp \
 
 set probes {clk rst_n cal_done valid d0 d1 d2 d3 d4 d5 d6 d7
             xdut.t0 xdut.t1 xdut.t2 xdut.t3 xdut.t4
-            xdut.xcore.resp xdut.xcore.resn xdut.xcore.fp8 xdut.xcore.fn8
+            xdut.xcore.resp xdut.xcore.resn xdut.xcore.fp8 xdut.xcore.fn8 xdut.xcore.f0
             i(vsupply) i(vsrcp) i(vsrcn) i(vsrcm) vdd_pin}
 set data [file join $folder converter.dat]
 
@@ -90,17 +94,17 @@ foreach level {astep_residue astep_flash_coarse astep_flash_fine astep_logic_cos
     puts $deck ".include [file join $root spice $level.spice]"
 }
 puts $deck "
-* supply and bench reference, ramped together
-vsupply  vdd_src 0 pwl(0 0 $ramp $vdd)
+* supply and bench reference, stepped together
+vsupply  vdd_src 0 pwl(0 0 $supply_step $vdd)
 rsupply  vdd_src vdd_pin 0.5
 cdecap   vdd_pin 0 1n
-vsrcp    refp_src 0 pwl(0 0 $ramp $vrefp)
+vsrcp    refp_src 0 pwl(0 0 $supply_step $vrefp)
 rrefp    refp_src vrefp 10
 crefp    vrefp 0 100p
-vsrcn    refn_src 0 pwl(0 0 $ramp $vrefn)
+vsrcn    refn_src 0 pwl(0 0 $supply_step $vrefn)
 rrefn    refn_src vrefn 10
 crefn    vrefn 0 100p
-vsrcm    cm_src 0 pwl(0 0 $ramp $vcm)
+vsrcm    cm_src 0 pwl(0 0 $supply_step $vcm)
 rcm      cm_src vcm 10
 ccm      vcm 0 100p
 
@@ -116,7 +120,9 @@ rinn     inn_src vinn 200
 
 xdut vdd_pin 0 vinp vinn vrefp vrefn vcm clk rst_n d0 d1 d2 d3 d4 d5 d6 d7 valid cal_done astep
 
-.options method=trap xtrtol=7 klu bypass=1
+* Device bypass stays off. With it the residue of identical calibration
+* conversions scattered by up to 5 mV and its common mode by 1 mV.
+.options method=trap xtrtol=7 klu bypass=0
 .control
 set num_threads=1
 set wr_singlescale
@@ -171,17 +177,35 @@ foreach f $falls { if {$f > $release} { lappend after_release $f } }
 set bits {d0 d1 d2 d3 d4 d5 d6 d7}
 set trim_bits {xdut.t0 xdut.t1 xdut.t2 xdut.t3 xdut.t4}
 
-# Level i is sampled at F(6 + i); its code is formed at F(7 + i) and read
-# half a period later.
+# Common mode of the residue less the fine ladder's middle tap, just
+# before a fine decision.
+set residue_p [measure::column $table xdut.xcore.resp]
+set residue_n [measure::column $table xdut.xcore.resn]
+set tap_p [measure::column $table xdut.xcore.fp8]
+set tap_n [measure::column $table xdut.xcore.fn8]
+set middle [measure::column $table xdut.xcore.f0]
+proc residue_at {t} {
+    global times residue_p residue_n
+    expr {[measure::value_at $times $residue_p $t] - [measure::value_at $times $residue_n $t]}
+}
+proc delta_at {t} {
+    global times residue_p residue_n middle
+    expr {([measure::value_at $times $residue_p $t] + [measure::value_at $times $residue_n $t]) / 2.0
+          - [measure::value_at $times $middle $t]}
+}
+
+# Level i is sampled at F(6 + i) and decided at the next CLK rise; its code
+# is formed at F(7 + i) and read half a period later.
 set errors {}
 set results {}
 set index 0
 foreach level $levels {
+    set decide [expr {[lindex $after_release [expr {5 + $index}]] + 0.5 * $period - 0.5e-9}]
     set read [expr {[lindex $after_release [expr {6 + $index}]] + 0.5 * $period}]
     set code [measure::word_at $table $bits $read $vdd]
     set valid [measure::word_at $table valid $read $vdd]
     set ideal [expr {$level / $lsb + 128 - 0.5}]
-    lappend results [list $level $ideal $code $valid]
+    lappend results [list $level $ideal $code $valid [residue_at $decide] [delta_at $decide]]
     if {$index < [llength $codes]} {
         if {!$valid} { error "converter: VALID low at level $index" }
         lappend errors [expr {$code - [lindex $codes $index]}]
@@ -190,27 +214,46 @@ foreach level $levels {
 }
 set worst [expr {abs([measure::worst_abs $errors])}]
 
+# The common mode in conversion at the residues nearest +0.4 V and 0.
+set plus {}
+set zero {}
+foreach result [lrange $results 0 [expr {[llength $codes] - 1}]] {
+    lassign $result level ideal code valid residue delta
+    if {$plus eq {} || abs($residue - 0.4) < abs([lindex $plus 0] - 0.4)} { set plus [list $residue $delta] }
+    if {$zero eq {} || abs($residue) < abs([lindex $zero 0])} { set zero [list $residue $delta] }
+}
+
 # Search steps against the analog comparison made in the same run: the
 # residue and the threshold-24 taps just before each fine decision, and
 # the trial bit as the logic kept it after the decision.
 set wrong 0
 set steps {}
-set residue_p [measure::column $table xdut.xcore.resp]
-set residue_n [measure::column $table xdut.xcore.resn]
-set tap_p [measure::column $table xdut.xcore.fp8]
-set tap_n [measure::column $table xdut.xcore.fn8]
+set tried {}
+set thresholds {}
+set residues {}
+set offsets {}
 for {set step 1} {$step <= 5} {incr step} {
     set decide [expr {[lindex $after_release [expr {$step - 1}]] + 0.5 * $period - 0.5e-9}]
-    set residue [expr {[measure::value_at $times $residue_p $decide] - [measure::value_at $times $residue_n $decide]}]
+    set residue [residue_at $decide]
     set threshold [expr {[measure::value_at $times $tap_p $decide] - [measure::value_at $times $tap_n $decide]}]
+    set delta [delta_at $decide]
+    set trial [measure::word_at $table $trim_bits $decide $vdd]
     set after [expr {[lindex $after_release $step] + 0.5 * $period}]
     set trim [measure::word_at $table $trim_bits $after $vdd]
     set kept [expr {($trim >> (5 - $step)) & 1}]
     set margin [expr {$residue - $threshold}]
     if {abs($margin) > 3e-3 && $kept != ($margin > 0)} { incr wrong }
-    lappend steps [list $step $residue $threshold $kept $trim]
+    lappend steps [list $step $trial $residue $threshold $delta $kept $trim]
+    lappend tried $trial
+    lappend thresholds $threshold
+    lappend residues $residue
+    lappend offsets [expr {$delta - [lindex $plus 1]}]
 }
 set trim_final [measure::word_at $table $trim_bits [lindex $times end] $vdd]
+set residue_cal 0.0
+foreach residue $residues { set residue_cal [expr {$residue_cal + $residue / [llength $residues]}] }
+set trim_expected [measure::trim_expected $tried $thresholds $residue_cal]
+set delta_cal_error [measure::worst_abs $offsets]
 
 # Power over the eight levels, whole periods after calibration.
 set start [lindex $after_release 6]
@@ -229,18 +272,18 @@ foreach {name volts} [list i(vsrcp) $vrefp i(vsrcn) $vrefn i(vsrcm) $vcm] {
 # ----------------------------------------------------------------------
 
 set summary [open [file join $folder summary.txt] w]
-puts $summary "corner $corner"
-puts $summary [format "%-10s %-9s %-8s %-5s" level_v ideal code valid]
+puts $summary "corner $corner, RST_N low [format %.2f [expr {$reset_low * 1e6}]] us after a 10 ns supply step"
+puts $summary [format "%-10s %-9s %-6s %-5s %-10s %-9s" level_v ideal code valid residue delta_mv]
 foreach result $results {
-    lassign $result level ideal code valid
-    puts $summary [format "%-+10.5f %-9.2f %-8d %-5d" $level $ideal $code $valid]
+    lassign $result level ideal code valid residue delta
+    puts $summary [format "%-+10.5f %-9.2f %-6d %-5d %-+10.5f %-+9.3f" $level $ideal $code $valid $residue [expr {$delta * 1e3}]]
 }
-puts $summary [format "%-5s %-10s %-10s %-5s %-5s" step residue threshold kept trim]
+puts $summary [format "%-5s %-6s %-10s %-10s %-9s %-5s %-5s" step trial residue threshold delta_mv kept trim]
 foreach s $steps {
-    lassign $s step residue threshold kept trim
-    puts $summary [format "%-5d %-+10.5f %-+10.5f %-5d %-5d" $step $residue $threshold $kept $trim]
+    lassign $s step trial residue threshold delta kept trim
+    puts $summary [format "%-5d %-6d %-+10.5f %-+10.5f %-+9.3f %-5d %-5d" $step $trial $residue $threshold [expr {$delta * 1e3}] $kept $trim]
 }
-puts $summary "trim $trim_final  cal_conversions $cal_conversions  power_mw [format %.3f [expr {$power * 1e3}]]  cpu_minutes [format %.2f $cpu_minutes]"
+puts $summary "trim $trim_final  trim_expected $trim_expected  cal_conversions $cal_conversions  power_mw [format %.3f [expr {$power * 1e3}]]  cpu_minutes [format %.2f $cpu_minutes]"
 close $summary
 
 puts "dc_error_lsb = $worst"
@@ -248,6 +291,17 @@ puts "cal_conversions = $cal_conversions"
 puts "power_mw = [format %.4f [expr {$power * 1e3}]]"
 puts "cal_wrong_steps = $wrong"
 puts "trim_code = $trim_final"
+puts "trim_expected = $trim_expected"
+puts "reset_us = [format %.3f [expr {$reset_low * 1e6}]]"
+foreach s $steps {
+    lassign $s step trial residue threshold delta
+    puts "delta_step${step}_mv = [format %.4f [expr {$delta * 1e3}]]"
+}
+puts "delta_plus_mv = [format %.4f [expr {[lindex $plus 1] * 1e3}]]"
+puts "delta_zero_mv = [format %.4f [expr {[lindex $zero 1] * 1e3}]]"
+puts "delta_cal_error_mv = [format %.4f [expr {$delta_cal_error * 1e3}]]"
+puts "residue_plus_v = [format %.5f [lindex $plus 0]]"
+puts "residue_cal_v = [format %.5f $residue_cal]"
 puts "code_below_fs = [lindex $results end-1 2]"
 puts "code_above_fs = [lindex $results end 2]"
 puts "cpu_minutes = [format %.2f $cpu_minutes]"

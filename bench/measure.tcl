@@ -171,3 +171,47 @@ proc measure::worst_abs {values} {
     }
     return $worst
 }
+
+# ----------------------------------------------------------------------
+# Trim code that a set of threshold readings calls for
+# ----------------------------------------------------------------------
+
+# The search keeps a bit when the residue lies above the threshold, so it
+# ends on the largest code whose threshold lies below the residue, or 0.
+# Thresholds between the codes read are interpolated, and extrapolated
+# from the two nearest codes beyond them.
+proc measure::trim_expected {codes thresholds residue {top 31}} {
+    if {[llength $codes] < 2 || [llength $codes] != [llength $thresholds]} {
+        error "measure: trim needs two or more codes, each with a threshold"
+    }
+    set pairs {}
+    foreach code $codes threshold $thresholds {
+        if {![string is integer -strict $code] || ![string is double -strict $threshold]} {
+            error "measure: trim reading '$code $threshold' is not a code and a number"
+        }
+        lappend pairs [list $code $threshold]
+    }
+    set pairs [lsort -integer -index 0 $pairs]
+    set previous {}
+    foreach pair $pairs {
+        if {$previous ne {} && [lindex $pair 0] == [lindex $previous 0]} {
+            error "measure: trim code [lindex $pair 0] read twice"
+        }
+        if {$previous ne {} && [lindex $pair 1] <= [lindex $previous 1]} {
+            error "measure: trim thresholds do not rise with the code"
+        }
+        set previous $pair
+    }
+
+    set last [expr {[llength $pairs] - 1}]
+    set expected 0
+    for {set code 1} {$code <= $top} {incr code} {
+        set index 0
+        while {$index < $last - 1 && $code > [lindex $pairs $index+1 0]} { incr index }
+        lassign [lindex $pairs $index] c0 t0
+        lassign [lindex $pairs $index+1] c1 t1
+        set threshold [expr {$t0 + ($t1 - $t0) * double($code - $c0) / ($c1 - $c0)}]
+        if {$threshold < $residue} { set expected $code }
+    }
+    return $expected
+}

@@ -62,6 +62,8 @@ IOUTN    outn     0        dc 0 ac 0
 IOUTCP   0        outp     dc 0 ac 0
 IOUTCN   0        outn     dc 0 ac 0
 ICMX     0        xdut.cmx dc 0 ac 0
+IREP     0        xdut.rep dc 0 ac 0
+IDRAIN   0        xdut.xrepl.drain dc 0 ac 0
 
 .control
 set num_threads=1
@@ -153,12 +155,53 @@ foreach phase 2 1
   let ugfcmmhz = ugfcm / 1e6
   set pmcm$phase = "$&pmcm"
   set ugfcm$phase = "$&ugfcmmhz"
+
+* CMFB replica: test currents on REP and DRAIN give the two-port between
+* them. XM6R is the only active path from REP to DRAIN, so the passive
+* coupling Y12p is Y21 less its gm. The gm is taken as Y21 at 10 kHz,
+* because that of the operating point differs by 0.3 %, which the Miller
+* term magnifies. The amplifier is the rest of Y12, and the loop gain is
+* its return ratio, T = -amp Y21 / (Y11 Y22 - Y12p Y21).
+  alter irep acmag = 1
+  ac dec 40 10k 3g
+  alter irep acmag = 0
+  let vr = v(xdut.rep)
+  let vd = v(xdut.xrepl.drain)
+  set plota = $curplot
+  alter idrain acmag = 1
+  ac dec 40 10k 3g
+  alter idrain acmag = 0
+  let vr = v(xdut.rep)
+  let vd = v(xdut.xrepl.drain)
+  let det = {$plota}.vr * vd - vr * {$plota}.vd
+  let y11 = vd / det
+  let y12 = -vr / det
+  let y21 = -{$plota}.vd / det
+  let y22 = {$plota}.vr / det
+  let gm6 = real(y21[0])
+  let y12p = y21 - gm6
+  let amp = y12 - y12p
+  let repl = -amp * y21 / (y11 * y22 - y12p * y21)
+  let repdb = db(repl)
+  let repphase = cph(repl) * 180 / pi
+  meas ac ugfrep when repdb=0 fall=1
+  meas ac phrep find repphase at=ugfrep
+  meas ac dcrep find repdb at=10k
+  let pmrep = 180 + phrep
+  let ugfrepmhz = ugfrep / 1e6
+  set pmrep$phase = "$&pmrep"
+  set ugfrep$phase = "$&ugfrepmhz"
+  set dcrep$phase = "$&dcrep"
 end
 
 * phase 2 is amplify, phase 1 is sample; the CM figure is the lower of both
 let cmworst = $pmcm1
 if $pmcm2 < $pmcm1
   let cmworst = $pmcm2
+end
+let repworst = $pmrep1
+if $pmrep2 < $pmrep1
+  let repworst = $pmrep2
 end
 echo "pm_amplify_deg = $pm2"
 echo "pm_sample_deg = $pm1"
@@ -171,5 +214,11 @@ echo "loop_dc_amplify_db = $dc2"
 echo "loop_dc_sample_db = $dc1"
 echo "ugf_cm_amplify_mhz = $ugfcm2"
 echo "ugf_cm_sample_mhz = $ugfcm1"
+echo "pm_replica_deg = $&repworst"
+echo "pm_replica_amplify_deg = $pmrep2"
+echo "pm_replica_sample_deg = $pmrep1"
+echo "ugf_replica_amplify_mhz = $ugfrep2"
+echo "ugf_replica_sample_mhz = $ugfrep1"
+echo "loop_dc_replica_db = $dcrep2"
 .endc
 .end

@@ -7,14 +7,15 @@
 * ---- replica of one output branch, half size --------------------------
 * XM5R sees the gate and source-drain voltage of XM5A, and the amplifier
 * below holds DRAIN at CMREF, so REP is the gate level that XM6A needs
-* with its output at CMREF.
-XM5R     DRAIN    SENSE    VDD      VDD      sky130_fd_pr__pfet_01v8 W=25    L=0.3   ad=7.25    as=7.25    pd=50.58   ps=50.58  $ half of XM5A
-XM6R     DRAIN    REP      VSS      VSS      sky130_fd_pr__nfet_01v8 W=50    L=0.5   ad=14.5    as=14.5    pd=100.58  ps=100.58  $ half of XM6A, 25 um2 for matching
+* with its output at CMREF. XM5R and XM6R are the unit devices of the
+* second stage, which repeats each of them twice a side.
+XM5R     DRAIN    SENSE    VDD      VDD      sky130_fd_pr__pfet_01v8 W=25    L=0.3   ad=7.25    as=7.25    pd=50.58   ps=50.58  $ one unit of XM5A
+XM6R     DRAIN    REP      VSS      VSS      sky130_fd_pr__nfet_01v8 W=50    L=0.5   ad=14.5    as=14.5    pd=100.58  ps=100.58  $ one unit of XM6A, 25 um2 for matching
 
 * ---- amplifier: REP rises while DRAIN sits above CMREF ------------------
-* The PMOS diode sits within about 0.1 V of REP at every corner, so the
-* two branches see nearly the same drain voltages and the systematic
-* offset stays well under 0.1 mV.
+* Only REP reaches the output, so an offset at DRAIN counts divided by the
+* gain of the second stage, about 50. At ss_cold the PMOS diode sits 0.2 V
+* below REP and DRAIN 1.6 mV above CMREF, less than 0.05 mV at the output.
 XMTR     TAILR    NB       VSS      VSS      sky130_fd_pr__nfet_01v8 W=2     L=0.5   ad=0.58    as=0.58    pd=4.58    ps=4.58  $ a quarter of the NB diode, 4 uA
 XMAR     MIRROR   DRAIN    TAILR    VSS      sky130_fd_pr__nfet_01v8 W=20    L=2     ad=5.8     as=5.8     pd=40.58   ps=40.58  $ weak inversion, 40 um2 for matching
 XMBR     REP      CMREF    TAILR    VSS      sky130_fd_pr__nfet_01v8 W=20    L=2     ad=5.8     as=5.8     pd=40.58   ps=40.58  $ pair with XMAR

@@ -21,11 +21,18 @@ XMBB     FIRSTP   NB       VSS      VSS      sky130_fd_pr__nfet_01v8 W=1.6   L=0
 XRSA     FIRSTN   SENSE    VSS      sky130_fd_pr__res_high_po w=0.35 l=200  $ 200 k, above ro of the first stage
 XRSB     FIRSTP   SENSE    VSS      sky130_fd_pr__res_high_po w=0.35 l=200  $ pair with XRSA
 
-* ---- second stage: 250 uA a side --------------------------------------
-XM5A     OUTP     FIRSTN   VDD      VDD      sky130_fd_pr__pfet_01v8 W=50    L=0.3   ad=14.5    as=14.5    pd=100.58  ps=100.58  $ 3.1 times XM3A
-XM5B     OUTN     FIRSTP   VDD      VDD      sky130_fd_pr__pfet_01v8 W=50    L=0.3   ad=14.5    as=14.5    pd=100.58  ps=100.58  $ pair with XM5A
-XM6A     OUTP     CMFB     VSS      VSS      sky130_fd_pr__nfet_01v8 W=100   L=0.5   ad=29      as=29      pd=200.58  ps=200.58  $ NB density, CMFB rests near NB
-XM6B     OUTN     CMFB     VSS      VSS      sky130_fd_pr__nfet_01v8 W=100   L=0.5   ad=29      as=29      pd=200.58  ps=200.58  $ pair with XM6A
+* ---- second stage: 210 uA a side ------------------------------------
+* Each side is two units identical to XM5R and XM6R of the CMFB replica.
+* One device of twice the width needs a gate 0.7 mV lower for the same
+* current, which moved the output common mode by as much.
+XM5A1    OUTP     FIRSTN   VDD      VDD      sky130_fd_pr__pfet_01v8 W=25    L=0.3   ad=7.25    as=7.25    pd=50.58   ps=50.58  $ unit of XM5R, 3.1 times XM3A in all
+XM5A2    OUTP     FIRSTN   VDD      VDD      sky130_fd_pr__pfet_01v8 W=25    L=0.3   ad=7.25    as=7.25    pd=50.58   ps=50.58
+XM5B1    OUTN     FIRSTP   VDD      VDD      sky130_fd_pr__pfet_01v8 W=25    L=0.3   ad=7.25    as=7.25    pd=50.58   ps=50.58  $ pair with XM5A
+XM5B2    OUTN     FIRSTP   VDD      VDD      sky130_fd_pr__pfet_01v8 W=25    L=0.3   ad=7.25    as=7.25    pd=50.58   ps=50.58
+XM6A1    OUTP     CMFB     VSS      VSS      sky130_fd_pr__nfet_01v8 W=50    L=0.5   ad=14.5    as=14.5    pd=100.58  ps=100.58  $ unit of XM6R, NB density
+XM6A2    OUTP     CMFB     VSS      VSS      sky130_fd_pr__nfet_01v8 W=50    L=0.5   ad=14.5    as=14.5    pd=100.58  ps=100.58
+XM6B1    OUTN     CMFB     VSS      VSS      sky130_fd_pr__nfet_01v8 W=50    L=0.5   ad=14.5    as=14.5    pd=100.58  ps=100.58  $ pair with XM6A
+XM6B2    OUTN     CMFB     VSS      VSS      sky130_fd_pr__nfet_01v8 W=50    L=0.5   ad=14.5    as=14.5    pd=100.58  ps=100.58
 
 * ---- Miller compensation ---------------------------------------------
 XRZA     FIRSTN   ZEROA    VSS      sky130_fd_pr__res_high_po w=1.41 l=3.5  $ about 1 k, zero past the second pole

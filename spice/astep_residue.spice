@@ -5,7 +5,8 @@
 .subckt astep_residue VDD VSS INP INN VREFP VREFN VCM CMREF P1 P1B P1A P1AB P2 P2B
 + CAL CALS C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 NB PB OUTP OUTN
 
-* P1AB is not used. P1A drives its switches directly or through a bootstrap.
+* P1A drives its switches directly or through a bootstrap, P1AB only the
+* CMFB dummies.
 
 * ---- amplifier ---------------------------------------------------------
 * The P array feeds INN of the OTA, so OUTP follows VINP.
@@ -88,6 +89,13 @@ XMRON    OUTN     GATEAZ   RTOPN    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0
 XMRCN    CMX      P1A      RBOTN    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
 XMRVN    CMREF    GATECM   RTOPN    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
 XMRNN    REP      P2       RBOTN    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
+
+* Channel charge of XMRC and XMRN, left on the CMX side of Cr, raised the
+* output common mode by 1.2 mV to 2.4 mV. Each dummy turns on as XMRC opens
+* and takes it back. Both switches pass about REP with the same gate swing
+* as the dummies, so half a switch nulls it within 0.2 mV at every corner.
+XMDCP    CMX      P1AB     CMX      VSS      sky130_fd_pr__nfet_01v8 W=0.5   L=0.15  ad=0.145   as=0.145   pd=1.58    ps=1.58  $ CMX dummy, half of XMRCP
+XMDCN    CMX      P1AB     CMX      VSS      sky130_fd_pr__nfet_01v8 W=0.5   L=0.15  ad=0.145   as=0.145   pd=1.58    ps=1.58  $ pair with XMDCP
 
 * ---- unit 16: halves, one to each reference in the amplify phase ------
 XCP16A   TOPP     PLATEP16A sky130_fd_pr__cap_mim_m3_1 w=4 l=2  $ one cell

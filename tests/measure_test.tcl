@@ -80,6 +80,28 @@ check "worst positive reversed" {[measure::worst_abs {2 3 -0.5 1}] == 3}
 check_error "worst of nothing" {measure::worst_abs {}} "*no values*"
 
 # ----------------------------------------------------------------------
+# Trim code from threshold readings
+# ----------------------------------------------------------------------
+
+# Thresholds of 0.390 V + 0.5 mV a code, read at the codes of a search.
+set search {16 8 12 10 11}
+set taps {}
+foreach code $search { lappend taps [expr {0.390 + 0.5e-3 * $code}] }
+check "trim between codes" {[measure::trim_expected $search $taps 0.39555] == 11}
+check "trim just above a code" {[measure::trim_expected $search $taps 0.39501] == 10}
+check "trim in sorted order" {[measure::trim_expected [lsort -integer $search] [lsort -real $taps] 0.39555] == 11}
+check "trim extrapolated up" {[measure::trim_expected $search $taps 0.40555] == 31}
+check "trim above the range" {[measure::trim_expected $search $taps 0.5] == 31}
+check "trim below the range" {[measure::trim_expected $search $taps 0.38] == 0}
+check "trim from two codes" {[measure::trim_expected {16 24} {0.398 0.402} 0.3991] == 18}
+check "trim from two codes reversed" {[measure::trim_expected {24 16} {0.402 0.398} 0.3991] == 18}
+check_error "trim falling thresholds" {measure::trim_expected {8 16} {0.40 0.39} 0.395} "*do not rise*"
+check_error "trim one code" {measure::trim_expected {16} {0.39} 0.395} "*two or more*"
+check_error "trim unequal lists" {measure::trim_expected {16 8} {0.39} 0.395} "*two or more*"
+check_error "trim garbled reading" {measure::trim_expected {16 8} {0.39 x} 0.395} "*not a code*"
+check_error "trim code read twice" {measure::trim_expected {16 16} {0.39 0.40} 0.395} "*read twice*"
+
+# ----------------------------------------------------------------------
 # Missing and garbled input
 # ----------------------------------------------------------------------
 
