@@ -72,8 +72,8 @@ XMAZN    OUTN     GATEAZ   TOPN     VSS      sky130_fd_pr__nfet_01v8 W=4     L=0
 * fine comparators hold the residue against.
 * Cr carries CMREF less REP to Ccm, and REP is the gate level that the
 * second stage needs with its output at CMREF, so the output common mode
-* lands on CMREF. Cr is three times Ccm, so the loop removes three quarters
-* of its error each clock and settles within the reset.
+* lands on CMREF. Cr is three times Ccm, and with the gate load on CMX the
+* loop removes 60 % of its error each clock, so it settles within the reset.
 * CMX has no DC path. Its switches pass about REP, where a plain NMOS with
 * its gate at VDD still conducts at ss_cold (kOhms against 1 pF).
 XREPL    VDD VSS SENSE CMREF NB REP astep_cm_replica

@@ -18,4 +18,4 @@ In the CI run of 2026-12-24, each corner alone on its core, the bench printed 5.
 
 Tried and not kept: Gear integration (slower than trapezoidal), a shunt conductance on every node (no gain), and 25 or 50 Newton iterations a timepoint in place of 10 (266 s and 284 s against 274 s for the first 1.2 us at ff_cold, three runs side by side).
 
-The 4 ns step moved the residue at the search decisions by up to 3.4 mV at tt, with the same search path and codes. The residue also drifts by 2 mV to 4 mV from step to step within one run, which is the reset settling still open in the design review.
+The 4 ns step moved the residue at the search decisions by up to 3.4 mV at tt, with the same search path and codes. Device bypass made the residue of identical calibration conversions scatter by up to 5 mV and its common mode by 1 mV (ss_hot), so the bench now turns it off; the 1 ns step with bypass scattered as much. Without bypass a simulated microsecond costs about 17 % more CPU time, and the shorter reset from a 10 ns supply step makes up for it (5.2 min at tt, 7.0 min at ss_cold, 6.2 min at ss_hot, 11.2 min at ff_cold, each run beside one other ngspice run).
