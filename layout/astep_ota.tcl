@@ -8,6 +8,12 @@
 # VSS rail, tail and bleeds, NB, VSS rail, input pair, gate tracks, PMOS
 # loads and second stage, VDD rail. Metal 1 runs vertical, metal 2
 # horizontal, metal 3 vertical; metal 4 reaches the top plates.
+#
+# COMP swings 2.6 V once a cycle and CMFB is the floating CMFB gate, so
+# COMP runs on metal 1 under a metal 2 VSS band along the bottom edge, with
+# a metal 1 VSS line between it and the CMFB gates; every drop crosses it
+# over the band. COMP leaves through the bottom edge on metal 1 at XMXA's
+# gate and goes on under the switch cell's top VSS track.
 
 source [file join [file dirname [info script]] draw_mos.tcl]
 
@@ -87,12 +93,14 @@ set pU3  [list $pfet {w 4 l 0.3 nf 2 guard 0 topc 0 botc 1}]
 proc u {inst unit} {return [list $inst {*}$unit]}
 
 # ---- tracks below row 1 -----------------------------------------------------
-set yCOMP 0.35
-set yCMFB 0.95
+set yCOMP 0.3                               ;# metal 1, under the band
+set yGuard 0.85                             ;# metal 1 VSS line
+set yBand 0.55                              ;# VSS band, 1 um of metal 2
+set yCMFB 1.55
 
 # ---- row 1: output NMOS, ABBA, switches at the ends ----------------------------
 set r1 [row [list [u XMXA $nUX] [u XM6A_1 $nU6] [u XM6B_1 $nU6] [u XM6B_2 $nU6] \
-                  [u XM6A_2 $nU6] [u XMXB $nUX]] 1.3 0.6]
+                  [u XM6A_2 $nU6] [u XMXB $nUX]] 1.9 0.6]
 lassign [mos::strip [dict get $r1 XM6A_1] 0] - yd1 yu1
 set yOUTP1  [expr {$yd1 + 1.2}]
 set yOUTN1  [expr {$yd1 + 2.4}]
@@ -154,20 +162,29 @@ foreach u {XM6A_1 XM6B_1 XM6B_2 XM6A_2} {
     foreach j [strips $d 0] {mos::sd $d $j $yR12 m1}
     set y [expr {[string match XM6A* $u] ? $yOUTP1 : $yOUTN1}]
     foreach j [strips $d 1] {mos::sd $d $j $y}
-    mos::gate $d $yCMFB
 }
-set gX [list [mos::gate [dict get $r1 XMXA] $yCOMP] [mos::gate [dict get $r1 XMXB] $yCOMP]]
+# CMFB: one metal 1 strap over the four gate rows; no metal 2 track that an
+# output track could see
+lassign [lindex [dict get [mos::mos_pins [dict get $r1 XM6A_1]] gate] 0] xs1 ys1 - ys2
+lassign [lindex [dict get [mos::mos_pins [dict get $r1 XM6A_2]] gate] end] - - xs2
+mos::rect m1 [expr {$xs1 - 0.03}] [expr {$ys1 - 0.03}] [expr {$xs2 + 0.03}] [expr {$ys2 + 0.03}]
+mos::rect m1 [expr {[mx 31.6] - 0.115}] $yCMFB [expr {[mx 31.6] + 0.115}] $ys2
+set gX [list [mos::gate [dict get $r1 XMXA] $yCOMP m1] [mos::gate [dict get $r1 XMXB] $yCOMP m1]]
 set xXA [mos::sd [dict get $r1 XMXA] 0 $yEXTRA]
 mos::sd [dict get $r1 XMXA] 1 $yOUTP1
 mos::sd [dict get $r1 XMXB] 0 $yOUTN1
 set xXB [mos::sd [dict get $r1 XMXB] 1 $yEXTRA]
-set xg6 [lindex [dict get [mos::mos_pins [dict get $r1 XM6A_2]] gate] end 2]
 mos::wire m2 0.4 $xO $yOUTP1 [lindex [mos::strip [dict get $r1 XM6A_2] 7] 0] $yOUTP1
-mos::wire m2 0.4 [lindex [mos::strip [dict get $r1 XM6B_1] 1] 0] $yOUTN1 [mx $xO] $yOUTN1
+# OUTN spans the mirror of OUTP's span, so both see the same CMFB gates
+mos::wire m2 0.4 [mx [lindex [mos::strip [dict get $r1 XM6A_2] 7] 0]] $yOUTN1 [mx $xO] $yOUTN1
 mos::wire m2 0.4 $xE $yEXTRA $xXA $yEXTRA
 mos::wire m2 0.4 $xXB $yEXTRA [mx $xE] $yEXTRA
-mos::wire m2 0.3 $xT0 $yCMFB $xg6 $yCMFB
-mos::wire m2 0.3 [lindex $gX 0] $yCOMP [mx $xT0] $yCOMP
+lassign $gX xga xgb
+mos::rect m1 [expr {$xga - 0.15}] [expr {$yCOMP - 0.15}] [expr {$xgb + 0.15}] [expr {$yCOMP + 0.15}]
+mos::rect m1 [expr {$xga - 0.15}] 0 [expr {$xga + 0.15}] $yCOMP
+mos::rect m1 [expr {$xga + 0.45}] [expr {$yGuard - 0.15}] [expr {$xgb - 0.45}] [expr {$yGuard + 0.15}]
+foreach x [list [expr {$xga + 1.0}] $xC [expr {$xgb - 1.0}]] {mos::via $x $yGuard m1 m2}
+mos::rect m2 0 [expr {$yBand - 0.5}] [mx 0] [expr {$yBand + 0.5}]
 
 # ---- row 2 ---------------------------------------------------------------------
 set d [dict get $r2 XMT]
@@ -359,12 +376,12 @@ foreach side {A B} {
     mos::via [sx $xF] $yb m2 m3
     # FIRSTN riser
     foreach y [list $yFN2 $yF3 $yGF $yF4 $yst] {mos::via [sx $xF] $y m2 m3}
-    mos::wire m3 0.4 [sx $xF] $yFlo [sx $xF] $yb
+    mos::wire m3 0.55 [sx $xF] $yFlo [sx $xF] $yb         ;# as wide as its via pads
 }
 
 # ---- ports: metal 3 drops to the bottom edge -------------------------------------
-# The core wires every port under the cell, so each net drops to y = 0 in
-# metal 3, clear of the capacitor columns.
+# The core wires every port under the cell, so each net but COMP drops to
+# y = 0 in metal 3, clear of the capacitor columns.
 set yPB [expr {$yNB - 0.6}]                 ;# PB is unused inside
 mos::wire m2 0.3 $xT0 $yPB 29.2 $yPB
 proc drop {name x y {from m2} {label 1}} {
@@ -378,14 +395,15 @@ mos::pin OUTP m3 $xO 0.2
 mos::pin OUTN m3 [mx $xO] 0.2
 drop VSS   $xL $yR12 m1
 drop VSS   $xR $yR12 m1 0
+foreach x [list $xL $xR] {mos::via $x $yBand m2 m3}
 drop INP   26.0 $yINP
 drop INN   [mx 26.0] $yINN
 drop NB    27.4 $yNB
 drop PB    28.8 $yPB
 drop VDD   30.2 $yVDD m1
 drop VDD   [mx 30.2] $yVDD m1 0
-drop COMP  31.6 $yCOMP
-drop CMFB  [mx 31.6] $yCMFB
+mos::pin COMP m1 $xga 0.1
+drop CMFB  [mx 31.6] $yCMFB m1
 drop SENSE [expr {$xC + 2.3}] $ySEN
 
 select top cell

@@ -5,9 +5,19 @@
 # The cell sits under astep_ota, whose ports drop to its bottom edge in
 # metal 3; the same drops continue here from the top edge to a channel of
 # metal 2 tracks. Under the channel: the CMFB capacitors, P side left and
-# N side mirrored right, and the switch row between them. Nets to the
-# bootstraps, replica and bias leave on the left edge, the amplifier's
-# inputs and outputs and PB on the right edge.
+# N side mirrored right, and the switch row between them.
+#
+# Rows from the bottom: substrate tap, the clocked band (GATEAZ, GATECM,
+# P2, P1A), a VSS shield, capacitors and switch row, the channel. The
+# switches take their gates from below and their sources and drains from
+# above, so no clocked wire enters the channel; CMX, REP and SENSE never
+# cross or run beside one. In the channel each summing node and output has
+# VSS on both sides, and every track that an output or summing node
+# crosses spans both members of the pair.
+#
+# COMP runs on metal 1 under the top VSS track from the left edge to the
+# OTA's XMXA gate. Clocked nets, COMP and the rest leave on the left edge,
+# the amplifier's inputs and outputs and PB on the right edge.
 
 source [file join [file dirname [info script]] draw_mos.tcl]
 
@@ -24,10 +34,16 @@ set ota   [mos::ports astep_ota.mag]
 proc ota_x {name} {return [expr {$::xOta + [lindex [dict get $::ota $name] 0]}]}
 proc mx {x} {return [expr {2.0 * $::xMid - $x}]}
 
-# ---- switch row ------------------------------------------------------------
+# ---- clocked band ----------------------------------------------------------
+set yTap  0.5
+set yB    [dict create GATEAZ 1.3 GATECM 2.0 P2 2.7 P1A 3.4]
+set yShB  4.7                               ;# VSS shield, 1.3 wide
+set yCap  4.75                              ;# plates' lower edges over the shield
+
+# ---- switch row --------------------------------------------------------------
 # Strips left to right, gate net, width. Adjacent strips on one net share
-# a metal 1 jumper under the row.
-set ySw 1.8
+# a metal 1 jumper over the row.
+set ySw [expr {$yCap + 0.3}]
 set row {
     XMRCP {CMX RBOTP}    P1A    1  -8.5
     XMRNP {RBOTP REP}    P2     1  -6.7
@@ -43,13 +59,12 @@ set row {
 set swTop 0
 foreach {inst nets g w dx} $row {
     set d($inst) [mos::place $nfet $inst [expr {$xMid + $dx - 0.365}] $ySw \
-                      [list w $w l 0.15 nf 1 guard 0 topc 1 botc 0]]
+                      [list w $w l 0.15 nf 1 guard 0 topc 0 botc 1]]
     set swTop [expr {max($swTop, [lindex [dict get $d($inst) bbox] 3])}]
 }
 
-# ---- substrate tap and jumpers under the row ---------------------------------
-set yTap  0.5
-set yJump [expr {$ySw - 0.45}]
+# ---- substrate tap and jumpers over the row ------------------------------------
+set yJump [expr {$swTop + 0.45}]
 set xT0 [expr {$xMid - 9.3}]
 set xT1 [mx $xT0]
 mos::tap p $xT0 [expr {$yTap - 0.25}] $xT1 [expr {$yTap + 0.25}]
@@ -60,8 +75,8 @@ set riser [dict create]
 set prev {}
 foreach {inst nets g w dx} $row {
     foreach j {0 1} net $nets {
-        lassign [mos::strip $d($inst) $j] x y1
-        mos::rect m1 [expr {$x - 0.115}] [expr {$yJump - 0.115}] [expr {$x + 0.115}] $y1
+        lassign [mos::strip $d($inst) $j] x - y2
+        mos::rect m1 [expr {$x - 0.115}] $y2 [expr {$x + 0.115}] [expr {$yJump + 0.115}]
         if {$j == 0 && [lindex $prev 0] eq $net} {
             set a [lindex $prev 1]
             mos::rect m1 [expr {$a - 0.115}] [expr {$yJump - 0.115}] [expr {$x + 0.115}] [expr {$yJump + 0.115}]
@@ -74,12 +89,15 @@ foreach {inst nets g w dx} $row {
     }
 }
 dict lappend riser {*}$prev
-dict lappend riser VSS $xMid
-mos::via $xMid $yTap m1 m3
+
+# gates down to the band
+set xg [dict create]
+foreach {inst nets g w dx} $row {
+    dict lappend xg $g [mos::gate $d($inst) [dict get $yB $g]]
+}
 
 # ---- capacitors: Cr outside, Ccm inside; N side mirrored ---------------------------
 # Ccm's strip faces the switch row; capm keeps 1.34 um from every riser.
-set yCap 0.0
 set c(CCMP) [mos::place $mim XCCMP 0 -100 {w 12 l 12}]
 set wC [expr {[lindex [dict get $c(CCMP) bbox] 2] - [lindex [dict get $c(CCMP) bbox] 0]}]
 proc drop_inst {inst} {select cell $inst; delete; select clear}
@@ -120,26 +138,34 @@ foreach {key top bottom} {CCMP OUTP CMX CCMN OUTN CMX CRP RTOPP RBOTP CRN RTOPN 
     dict lappend entry $bottom [list [expr {($s1 + $s2) / 2.0}] [top_y $c($key) via3]]
 }
 
-# ---- channel: one metal 2 track a net, bottom up ---------------------------------
-# A VSS track between the outputs and the summing nodes keeps OUTN from
-# coupling into TOPP, which would add to one side's feedback capacitance.
-set order {
-    {RTOPP RTOPN} {RBOTP RBOTN} CMX OUTP OUTN SHIELD TOPP TOPN REP CMREF P2 P1A GATECM
-    PB GATEAZ SENSE NB VDD VSS
+# ---- band tracks and the shield over them ------------------------------------------
+dict for {net xl} $xg {
+    set y [dict get $yB $net]
+    mos::rect m2 0 [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$xl] + 0.15}] [expr {$y + 0.15}]
+    mos::pin $net m2 0.1 $y
 }
-set west {REP CMREF P2 P1A GATECM GATEAZ SENSE NB VDD VSS}
+mos::rect m2 0 [expr {$yShB - 0.65}] $W [expr {$yShB + 0.65}]
+mos::pin VSS m2 0.1 $yShB
+
+# ---- channel: one metal 2 track a net, bottom up ---------------------------------
+set order {
+    {RTOPP RTOPN} {RBOTP RBOTN} SH1 CMX SH2 OUTP SH3 OUTN SH4 TOPP SH5 TOPN SH6
+    REP CMREF NB SENSE PB VDD VSS
+}
+set shields {SH1 SH2 SH3 SH4 SH5 SH6}
+set west {REP CMREF NB SENSE VDD VSS}
 set east {OUTP OUTN TOPP TOPN PB}
-set y [expr {max($capTop + 1.9, $swTop + 0.6)}]
+set y [expr {max($capTop + 1.9, $yJump + 0.6)}]
 set yT [dict create]
 foreach group $order {
     foreach net $group {dict set yT $net $y}
-    set y [expr {$y + ($group in {VDD VSS} ? 0.85 : 0.7)}]
+    set y [expr {$y + ($group eq "VDD" ? 1.0 : $group eq "VSS" ? 1.1 : 0.7)}]
 }
 set H [expr {$y - 0.2}]
 
 # drops from the OTA: its port names to this cell's nets
 set drops [dict create]
-foreach {port net} {OUTP OUTP VSS VSS INP TOPN NB NB PB PB VDD VDD COMP GATEAZ
+foreach {port net} {OUTP OUTP VSS VSS INP TOPN NB NB PB PB VDD VDD
                     SENSE SENSE CMFB CMX INN TOPP OUTN OUTN} {
     dict lappend drops $net [ota_x $port]
 }
@@ -159,15 +185,11 @@ dict for {net xl} $drops {
 dict for {net xl} $riser {
     set yt [dict get $yT $net]
     foreach x $xl {
-        set y0 [expr {$net eq "VSS" ? $yTap : $yJump}]
-        if {$net ne "VSS"} {mos::via $x $y0 m1 m3}
+        mos::via $x $yJump m1 m3
         mos::via $x $yt m2 m3
-        mos::wire m3 0.55 $x $y0 $x $yt
+        mos::wire m3 0.55 $x $yJump $x $yt
         dict lappend xs $net $x
     }
-}
-foreach {inst nets g w dx} $row {
-    dict lappend xs $g [mos::gate $d($inst) [dict get $yT $g]]
 }
 dict for {net es} $entry {
     set yt [dict get $yT $net]
@@ -178,19 +200,45 @@ dict for {net es} $entry {
         dict lappend xs $net $x
     }
 }
+
+# VSS: riser on the axis from the tap, between the TOPP and TOPN risers, to
+# the shield, every channel shield and the top track
+set yV [dict get $yT VSS]
+mos::via $xMid $yTap m1 m3
+mos::wire m3 0.55 $xMid $yTap $xMid $yV
+foreach net [concat $shields VSS] {mos::via $xMid [dict get $yT $net] m2 m3}
+mos::via $xMid $yShB m2 m3
+
+# Spans. The pairs' drops from the OTA cross every track above them, so
+# those tracks reach past the N side's drops; each pair starts where the
+# outer of its drops does.
+set xSym [expr {[ota_x OUTN] + 0.6}]
+set xPair [expr {[ota_x OUTP] - 0.6}]
 dict for {net xl} $xs {
     set y  [dict get $yT $net]
     set a  [expr {[tcl::mathfunc::min {*}$xl] - 0.15}]
     set b  [expr {[tcl::mathfunc::max {*}$xl] + 0.15}]
-    if {$net in $west} {set a 0}
-    if {$net in $east} {set b $W}
-    set h [expr {$net in {VDD VSS} ? 0.25 : 0.15}]
+    if {$net in $west} {set a 0; set b [expr {max($b, $xSym)}]}
+    if {$net in $east} {set a [expr {min($a, $xPair)}]; set b $W}
+    set h [expr {$net eq "VDD" ? 0.25 : $net eq "VSS" ? 0.5 : 0.15}]
     mos::rect m2 $a [expr {$y - $h}] $b [expr {$y + $h}]
 }
-set y [dict get $yT SHIELD]
-mos::rect m2 [expr {[ota_x OUTP] - 0.5}] [expr {$y - 0.15}] $W [expr {$y + 0.15}]
-mos::via $xMid $y m2 m3
-foreach net $west {mos::pin $net m2 0.1 [dict get $yT $net]}
+# SH1 covers CMX's span, the others every pair's span to the right edge
+lassign [list [tcl::mathfunc::min {*}[dict get $xs CMX]] [tcl::mathfunc::max {*}[dict get $xs CMX]]] a b
+set y [dict get $yT SH1]
+mos::rect m2 [expr {$a - 1.0}] [expr {$y - 0.15}] [expr {$b + 1.0}] [expr {$y + 0.15}]
+foreach net [lrange $shields 1 end] {
+    set y [dict get $yT $net]
+    mos::rect m2 [expr {$xPair - 0.5}] [expr {$y - 0.15}] $W [expr {$y + 0.15}]
+}
+
+# COMP under the top VSS track, up to the OTA's XMXA gate
+set xComp [ota_x COMP]
+mos::rect m1 0 [expr {$yV - 0.15}] [expr {$xComp + 0.15}] [expr {$yV + 0.15}]
+mos::rect m1 [expr {$xComp - 0.15}] $yV [expr {$xComp + 0.15}] $H
+mos::pin COMP m1 0.1 $yV
+
+foreach net [lsearch -all -inline -not $west VSS] {mos::pin $net m2 0.1 [dict get $yT $net]}
 foreach net $east {mos::pin $net m2 [expr {$W - 0.1}] [dict get $yT $net]}
 mos::pin CMX m3 [ota_x CMFB] [expr {$H - 0.2}]
 

@@ -14,13 +14,14 @@
 #   | phase logic | bus band to the DAC row              |
 #   +-------------+--------------------------------------+
 #
-# V is a column of metal 3 verticals with the VSS and VDD straps. Channels
-# H0, H1 and H2 of metal 2 tracks sit under each pair of bootstraps and
-# under the replica. Metal 2 runs horizontal, metal 3 vertical.
+# V is a column of metal 3 verticals with the VSS and VDD straps; the VDD
+# strap parts the clocked nets from the replica's. Channels H0, H1 and H2
+# of metal 2 tracks sit under each pair of bootstraps and under the
+# replica. Metal 2 runs horizontal, metal 3 vertical.
 #
 # Pins, each labelled on its edge, x and y in um from the lower left corner
 # (the VSS rail's centre is at y 0.38). The cell is 154.57 um wide and
-# 146.31 um high. Nets on both side edges are one port. The right-edge pins
+# 150.25 um high. Nets on both side edges are one port. The right-edge pins
 # from FORCE to SAMPLEB keep the DAC row's order of buses from the bottom.
 #
 #   | pin     | side   | position | layer |
@@ -36,7 +37,7 @@
 #   | NB      | left   | y 96.00  | m2    |
 #   | CMREF   | left   | y 96.70  | m2    |
 #   | VSS     | bottom | x 45.60  | m3    |
-#   | VDD     | bottom | x 46.80  | m3    |
+#   | VDD     | bottom | x 50.50  | m3    |
 #   | P1CAL   | right  | y 1.18   | m2    |
 #   | HALF    | right  | y 1.78   | m2    |
 #   | P1CALB  | right  | y 2.38   | m2    |
@@ -49,15 +50,15 @@
 #   | INN     | right  | y 13.40  | m2    |
 #   | INP     | right  | y 14.10  | m2    |
 #   | SAMPLEB | right  | y 18.06  | m2    |
-#   | OUTP    | right  | y 44.90  | m2    |
-#   | OUTN    | right  | y 45.60  | m2    |
-#   | TOPP    | right  | y 47.00  | m2    |
-#   | TOPN    | right  | y 47.70  | m2    |
-#   | PB      | right  | y 51.90  | m2    |
+#   | OUTP    | right  | y 50.83  | m2    |
+#   | OUTN    | right  | y 52.23  | m2    |
+#   | TOPP    | right  | y 53.62  | m2    |
+#   | TOPN    | right  | y 55.02  | m2    |
+#   | PB      | right  | y 59.23  | m2    |
 #
-# A VSS track (m2, y 46.30) between OUTN and TOPP also reaches the right
-# edge, to shield the summing nodes from the outputs on their way to the
-# array. VSS and VDD straps (m3, 0.8 wide) run the full height. The VSS rail (m1,
+# VSS tracks (m2) between OUTP, OUTN, TOPP and TOPN and on either side of
+# them also reach the right edge, so the summing nodes and outputs leave
+# for the array shielded from each other. VSS and VDD straps (m3, 0.8 wide) run the full height. The VSS rail (m1,
 # y 0.13 to 0.63) and the VDD rail (m1, y 18.56 to 19.06) also reach both
 # side edges.
 
@@ -78,12 +79,16 @@ set xS      56.8                            ;# switch cell under the OTA
 set yS      19.5
 set xOta    [expr {$xS + 8.7}]              ;# as astep_residue_cmfb expects
 
-# V: straps, then signal slots at 0.9 um; nets in one slot do not overlap
+# V, west to east: pair 1's nets (VCM above them), the VSS strap, the
+# clocked nets, the VDD strap, the replica's nets. Clocked nets enter the
+# switch cell low and the replica's nets high, so none of their stubs
+# crosses the other group, and the VDD strap runs between the groups.
+# Nets in one slot do not overlap.
 set xVSS    45.6
-set xVDD    46.8
-set slot    [dict create NB 47.9 CMREF 48.8 SENSE 49.7 GATEINP 49.7 REP 50.6 INP 50.6 \
-                         GATEAZ 51.5 GATEINN 51.5 VCM 52.4 INN 52.4 GATECM 53.3 \
-                         P1A 54.2 P2 55.1]
+set xVDD    50.5
+set slot    [dict create INP 41.5 VCM 41.5 INN 42.4 GATEINP 43.3 GATEINN 44.2 \
+                         P2 46.7 P1A 47.6 GATECM 48.5 GATEAZ 49.4 \
+                         REP 51.6 CMREF 52.5 NB 53.4 SENSE 54.3]
 
 # west-side risers of the mirrored bootstraps
 set xWest1  0.5
@@ -191,9 +196,15 @@ foreach net {NB CMREF SENSE REP} {
     if {[dict exists $yH $net]} {lappend stops [list 0 [dict get $yH $net]]}
     slot_net $net $stops
 }
-# BAZ, H1
+# BAZ, H1; COMP leaves GATEAZ on metal 1 for the OTA under a VSS strip
+# that joins the switch cell's top VSS track
 lassign [sw_pin GATEAZ] - ys
-slot_net GATEAZ [list [list $xS $ys] [list [pair_end BAZ] [lindex [boot_pin BAZ GATE] 1]]]
+lassign [sw_pin COMP] - yc
+slot_net GATEAZ [list [list $xS $ys] [list [pair_end BAZ] [lindex [boot_pin BAZ GATE] 1]] [list "" $yc]]
+set x [dict get $slot GATEAZ]
+mos::via $x $yc m1 m2
+mos::rect m1 $x [expr {$yc - 0.15}] $xS [expr {$yc + 0.15}]
+mos::rect m2 [expr {$x + 0.5}] [expr {$yc - 0.4}] $xS [expr {$yc + 0.4}]
 slot_net VCM [list [list $xWest2 [dict get $yH VCM]] [list [pair_end BAZ] [lindex [boot_pin BAZ IN] 1]]]
 foreach net {GATECM P1A} {
     lassign [sw_pin $net] - ys
