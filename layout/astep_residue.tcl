@@ -31,7 +31,7 @@ namespace eval astep_residue {
     variable under   {P1CAL HALF P1CALB HALFB}
     variable outputs {OUTP OUTN}
     variable drops   {P2B VREFN VREFP}
-    variable pads    {P1 P1AB}
+    variable pads    {P1}
 
     variable width [dict create VDD 0.5 VSS 0.5]
     variable thin  0.3

@@ -8,7 +8,7 @@
 # N side mirrored right, and the switch row between them.
 #
 # Rows from the bottom: substrate tap, the clocked band (GATEAZ, GATECM,
-# P2, P1A), a VSS shield, capacitors and switch row, the channel. The
+# P2, P1A, P1AB), a VSS shield, capacitors and switch row, the channel. The
 # switches take their gates from below and their sources and drains from
 # above, so no clocked wire enters the channel; CMX, REP and SENSE never
 # cross or run beside one. In the channel each summing node and output has
@@ -36,15 +36,16 @@ proc mx {x} {return [expr {2.0 * $::xMid - $x}]}
 
 # ---- clocked band ----------------------------------------------------------
 set yTap  0.5
-set yB    [dict create GATEAZ 1.3 GATECM 2.0 P2 2.7 P1A 3.4]
-set yShB  4.7                               ;# VSS shield, 1.3 wide
-set yCap  4.75                              ;# plates' lower edges over the shield
+set yB    [dict create GATEAZ 1.3 GATECM 2.0 P2 2.7 P1A 3.4 P1AB 4.1]
+set yShB  5.4                               ;# VSS shield, 1.3 wide
+set yCap  5.45                              ;# plates' lower edges over the shield
 
 # ---- switch row --------------------------------------------------------------
 # Strips left to right, gate net, width. Adjacent strips on one net share
 # a metal 1 jumper over the row.
 set ySw [expr {$yCap + 0.3}]
 set row {
+    XMDCP {CMX CMX}      P1AB   0.5 -10.3
     XMRCP {CMX RBOTP}    P1A    1  -8.5
     XMRNP {RBOTP REP}    P2     1  -6.7
     XMRVP {CMREF RTOPP}  GATECM 1  -4.9
@@ -55,6 +56,7 @@ set row {
     XMRVN {RTOPN CMREF}  GATECM 1   4.9
     XMRNN {REP RBOTN}    P2     1   6.7
     XMRCN {RBOTN CMX}    P1A    1   8.5
+    XMDCN {CMX CMX}      P1AB   0.5  10.3
 }
 set swTop 0
 foreach {inst nets g w dx} $row {
@@ -74,6 +76,21 @@ mos::tap p $xT0 [expr {$yTap - 0.25}] $xT1 [expr {$yTap + 0.25}]
 set riser [dict create]
 set prev {}
 foreach {inst nets g w dx} $row {
+    # a CMX dummy joins its own strips and takes one riser
+    if {[lindex $nets 0] eq [lindex $nets 1]} {
+        if {[llength $prev]} {dict lappend riser {*}$prev}
+        set prev {}
+        set xd {}
+        foreach j {0 1} {
+            lassign [mos::strip $d($inst) $j] x - y2
+            mos::rect m1 [expr {$x - 0.115}] $y2 [expr {$x + 0.115}] [expr {$yJump + 0.115}]
+            lappend xd $x
+        }
+        lassign $xd a x
+        mos::rect m1 [expr {$a - 0.115}] [expr {$yJump - 0.115}] [expr {$x + 0.115}] [expr {$yJump + 0.115}]
+        dict lappend riser [lindex $nets 0] [expr {($a + $x) / 2.0}]
+        continue
+    }
     foreach j {0 1} net $nets {
         lassign [mos::strip $d($inst) $j] x - y2
         mos::rect m1 [expr {$x - 0.115}] $y2 [expr {$x + 0.115}] [expr {$yJump + 0.115}]
@@ -88,7 +105,7 @@ foreach {inst nets g w dx} $row {
         set prev [list $net $x]
     }
 }
-dict lappend riser {*}$prev
+if {[llength $prev]} {dict lappend riser {*}$prev}
 
 # gates down to the band
 set xg [dict create]
@@ -102,7 +119,7 @@ set c(CCMP) [mos::place $mim XCCMP 0 -100 {w 12 l 12}]
 set wC [expr {[lindex [dict get $c(CCMP) bbox] 2] - [lindex [dict get $c(CCMP) bbox] 0]}]
 proc drop_inst {inst} {select cell $inst; delete; select clear}
 drop_inst XCCMP
-set xC1 [expr {$xMid - 10.45 - $wC}]
+set xC1 [expr {$xMid - 11.62 - $wC}]
 set c(CCMP) [mos::place $mim XCCMP $xC1 $yCap {w 12 l 12}]
 set c(CCMN) [mos::place $mim XCCMN [mx [expr {$xC1 + $wC}]] $yCap {w 12 l 12} 1]
 set c(CRP)  [mos::place $mim XCRP 0 -100 {w 21 l 21}]
@@ -139,8 +156,14 @@ foreach {key top bottom} {CCMP OUTP CMX CCMN OUTN CMX CRP RTOPP RBOTP CRN RTOPN 
 }
 
 # ---- band tracks and the shield over them ------------------------------------------
+# P1AB, the dummies' gate, leaves on the right edge.
 dict for {net xl} $xg {
     set y [dict get $yB $net]
+    if {$net eq "P1AB"} {
+        mos::rect m2 [expr {[tcl::mathfunc::min {*}$xl] - 0.15}] [expr {$y - 0.15}] $W [expr {$y + 0.15}]
+        mos::pin $net m2 [expr {$W - 0.1}] $y
+        continue
+    }
     mos::rect m2 0 [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$xl] + 0.15}] [expr {$y + 0.15}]
     mos::pin $net m2 0.1 $y
 }

@@ -112,7 +112,9 @@ set pl(BCM)  [mos::place_cell astep_bootstrap XBCM  $xPair $yPair2 1]
 set pl(BAZ)  [mos::place_cell astep_bootstrap XBAZ  [expr {$xPair + $bw + $gap2}] $yPair2]
 set rep   [mos::place_cell astep_cm_replica XREPL 0 $yRep]
 set sw    [mos::place_cell astep_residue_cmfb XSW $xS $yS]
+set xS    [lindex [mos::at $sw 0 0] 0]      ;# its own origin, where its west tracks start
 set yOta  [lindex [dict get $sw bbox] 3]
+set xOta  [lindex [mos::at $sw 8.7 0] 0]     ;# the switch cell's own x 8.7
 set ota   [mos::place_cell astep_ota XOTA $xOta $yOta]
 
 proc pin_of {placed file name} {return [mos::port_at $placed $file $name]}
@@ -277,6 +279,8 @@ foreach y {10.6 11.2} {mos::rect m2 $xLe [expr {$y - 0.15}] $W [expr {$y + 0.15}
 # ---- ports ------------------------------------------------------------------------------------
 foreach {net y} {CAL 8.2 P1B 8.8 P2 10.6 CALS 11.2} {mos::pin $net m2 0.1 $y}
 foreach net {INP INN P1A NB CMREF} {mos::pin $net m2 0.1 [dict get $yH $net]}
+lassign [sw_pin P1AB] - ys
+mos::pin P1AB m2 [expr {$W - 0.1}] $ys
 mos::pin VCM m2 0.1 [lindex [boot_pin BCM IN] 1]
 mos::pin VSS m3 $xVSS 0.1
 mos::pin VDD m3 $xVDD 0.1
