@@ -226,16 +226,30 @@ foreach result [lrange $results 0 [expr {[llength $codes] - 1}]] {
 # Search steps against the analog comparison made in the same run: the
 # residue and the threshold-24 taps just before each fine decision, and
 # the trial bit as the logic kept it after the decision.
+# At threshold 24 the low-side pair of the comparator is cut off, so it
+# compares RESP with FP8 alone (architecture review, FC1 and FC7): its
+# threshold in residue terms is the residue less 2 (RESP - FP8), which
+# holds the residue-to-tap common-mode difference twice. Each decision is
+# judged on that. The expected TRIM puts the ladder's differential
+# threshold at the residue plus twice that difference, each taken as its
+# mean over the search: the difference scatters from step to step, so
+# the per-step thresholds need not rise with the code. The differential
+# readings are printed beside them.
 set wrong 0
+set wrong_differential 0
 set steps {}
 set tried {}
-set thresholds {}
+set thresholds_differential {}
+set residues_seen {}
 set residues {}
 set offsets {}
 for {set step 1} {$step <= 5} {incr step} {
     set decide [expr {[lindex $after_release [expr {$step - 1}]] + 0.5 * $period - 0.5e-9}]
     set residue [residue_at $decide]
-    set threshold [expr {[measure::value_at $times $tap_p $decide] - [measure::value_at $times $tap_n $decide]}]
+    set differential [expr {[measure::value_at $times $tap_p $decide] - [measure::value_at $times $tap_n $decide]}]
+    set high_side [expr {[measure::value_at $times $residue_p $decide] - [measure::value_at $times $tap_p $decide]}]
+    set low_side [expr {[measure::value_at $times $residue_n $decide] - [measure::value_at $times $tap_n $decide]}]
+    set threshold [expr {$residue - 2.0 * $high_side}]
     set delta [delta_at $decide]
     set trial [measure::word_at $table $trim_bits $decide $vdd]
     set after [expr {[lindex $after_release $step] + 0.5 * $period}]
@@ -243,16 +257,24 @@ for {set step 1} {$step <= 5} {incr step} {
     set kept [expr {($trim >> (5 - $step)) & 1}]
     set margin [expr {$residue - $threshold}]
     if {abs($margin) > 3e-3 && $kept != ($margin > 0)} { incr wrong }
+    set margin [expr {$residue - $differential}]
+    if {abs($margin) > 3e-3 && $kept != ($margin > 0)} { incr wrong_differential }
     lappend steps [list $step $trial $residue $threshold $delta $kept $trim]
     lappend tried $trial
-    lappend thresholds $threshold
+    lappend thresholds_differential $differential
     lappend residues $residue
+    lappend residues_seen [expr {$residue + $high_side + $low_side}]
     lappend offsets [expr {$delta - [lindex $plus 1]}]
 }
 set trim_final [measure::word_at $table $trim_bits [lindex $times end] $vdd]
 set residue_cal 0.0
-foreach residue $residues { set residue_cal [expr {$residue_cal + $residue / [llength $residues]}] }
-set trim_expected [measure::trim_expected $tried $thresholds $residue_cal]
+set residue_seen 0.0
+foreach residue $residues seen $residues_seen {
+    set residue_cal [expr {$residue_cal + $residue / [llength $residues]}]
+    set residue_seen [expr {$residue_seen + $seen / [llength $residues]}]
+}
+set trim_expected [measure::trim_expected $tried $thresholds_differential $residue_seen]
+set trim_expected_differential [measure::trim_expected $tried $thresholds_differential $residue_cal]
 set delta_cal_error [measure::worst_abs $offsets]
 
 # Power over the eight levels, whole periods after calibration.
@@ -278,12 +300,12 @@ foreach result $results {
     lassign $result level ideal code valid residue delta
     puts $summary [format "%-+10.5f %-9.2f %-6d %-5d %-+10.5f %-+9.3f" $level $ideal $code $valid $residue [expr {$delta * 1e3}]]
 }
-puts $summary [format "%-5s %-6s %-10s %-10s %-9s %-5s %-5s" step trial residue threshold delta_mv kept trim]
-foreach s $steps {
+puts $summary [format "%-5s %-6s %-10s %-10s %-12s %-9s %-5s %-5s" step trial residue threshold differential delta_mv kept trim]
+foreach s $steps differential $thresholds_differential {
     lassign $s step trial residue threshold delta kept trim
-    puts $summary [format "%-5d %-6d %-+10.5f %-+10.5f %-+9.3f %-5d %-5d" $step $trial $residue $threshold [expr {$delta * 1e3}] $kept $trim]
+    puts $summary [format "%-5d %-6d %-+10.5f %-+10.5f %-+12.5f %-+9.3f %-5d %-5d" $step $trial $residue $threshold $differential [expr {$delta * 1e3}] $kept $trim]
 }
-puts $summary "trim $trim_final  trim_expected $trim_expected  cal_conversions $cal_conversions  power_mw [format %.3f [expr {$power * 1e3}]]  cpu_minutes [format %.2f $cpu_minutes]"
+puts $summary "trim $trim_final  trim_expected $trim_expected  trim_expected_differential $trim_expected_differential  cal_conversions $cal_conversions  power_mw [format %.3f [expr {$power * 1e3}]]  cpu_minutes [format %.2f $cpu_minutes]"
 close $summary
 
 puts "dc_error_lsb = $worst"
@@ -292,6 +314,8 @@ puts "power_mw = [format %.4f [expr {$power * 1e3}]]"
 puts "cal_wrong_steps = $wrong"
 puts "trim_code = $trim_final"
 puts "trim_expected = $trim_expected"
+puts "cal_wrong_steps_differential = $wrong_differential"
+puts "trim_expected_differential = $trim_expected_differential"
 puts "reset_us = [format %.3f [expr {$reset_low * 1e6}]]"
 foreach s $steps {
     lassign $s step trial residue threshold delta
@@ -302,6 +326,7 @@ puts "delta_zero_mv = [format %.4f [expr {[lindex $zero 1] * 1e3}]]"
 puts "delta_cal_error_mv = [format %.4f [expr {$delta_cal_error * 1e3}]]"
 puts "residue_plus_v = [format %.5f [lindex $plus 0]]"
 puts "residue_cal_v = [format %.5f $residue_cal]"
+puts "residue_seen_v = [format %.5f $residue_seen]"
 puts "code_below_fs = [lindex $results end-1 2]"
 puts "code_above_fs = [lindex $results end 2]"
 puts "cpu_minutes = [format %.2f $cpu_minutes]"

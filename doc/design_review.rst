@@ -12,7 +12,9 @@ astep architecture review
 The architecture was read against the specification with numbers from
 the kit's model files and no simulation; the cases DR1 to DR10 come from
 that reading and R1 to R4 from a second one. F1 was found in the first
-converter runs. Each case that held is listed below with its severity, the
+converter runs. FC1 to FC10 come from a review of the first whole
+converter and a second reading of the changed plan; F2 to F4 were found
+while fixing them and drawing the residue stage. Each case that held is listed below with its severity, the
 fix now in the design and the run that covers it. "Covered" names a bench
 that runs in CI today. "To come" names a part that is not built yet or a
 figure not met, which stands in signoff/pending.
@@ -120,8 +122,8 @@ figure not met, which stands in signoff/pending.
      - The converter bench compares every search decision with the residue
        and the threshold-24 taps measured in the same run, outside a 3 mV
        band.
-     - Covered: the project's row cal_search at every corner. It is unmet
-       today for the cause in F1, and listed in signoff/pending.
+     - Covered: the project's row cal_search at every corner, judged on
+       the comparison that comparator 24 makes (F4).
    * - R2
      - A half-size MIM cell is not half of a unit because of its edges
        (3 % at the kit's width offset), which sets the span 3 % wide.
@@ -134,12 +136,12 @@ figure not met, which stands in signoff/pending.
      - RST_N low for 2 us after VDD lets calibration start on an amplifier
        whose CMFB has not settled.
      - blocks dnl
-     - Not fixed yet. The converter bench ramps the supply and holds RST_N
-       for the specification's 2 us, rounded up to a clock period; there the
-       residue common mode still moves by 4.3 mV to 7.3 mV over the five
-       search steps in the CI run of 2026-12-24.
-     - To come: a longer reset in the datasheet with its run; listed in
-       signoff/pending as reset_settling.
+     - Fixed with FC2 and FC9: the replica CMFB settles within 0.25 mV by
+       1.8 us after a 10 ns supply step at the slowest corner, ss_hot, on
+       the schematic (note 'Residue common mode off the fine ladder and
+       unsettled after reset'), so RST_N stays low 2 us.
+     - Covered: the converter bench steps the supply and holds RST_N low
+       exactly 2 us, and prints the common mode at each search decision.
    * - R4
      - The DNL budget took o24 + o8 for the offset term and 4.5 mV for
        noise; the terms are 2 o24 + o(i-15) - o(i) and 6.2 mV, which make
@@ -156,7 +158,123 @@ figure not met, which stands in signoff/pending.
        common-mode difference between residue and ladder moves every such
        threshold by twice that difference.
      - blocks cal_search, dnl
-     - The residue CMFB takes the ladder's middle tap as reference. Its
-       static error and settling remain.
-     - Covered: cal_search in the converter bench. To come: a CMFB with a
-       static error below 1 mV; listed in signoff/pending.
+     - The residue CMFB takes the ladder's middle tap as reference, with NB
+       from a replica of the second stage (FC2).
+     - Covered: cal_search in the converter bench; the common mode at the
+       decisions is listed under FC2.
+   * - FC1
+     - The search kept no bit: at threshold 24 comparator 24 compares RESP
+       with FP8 alone, so the residue-to-ladder common-mode difference
+       entered its threshold twice and TRIM ended at 0 at three corners.
+     - blocks calibration, dnl
+     - The common mode is made small and the same in the search as in
+       conversion (FC2), so calibration absorbs what remains; the
+       comparator is not changed (FC7).
+     - Covered: cal_search at every corner in CI, on the extracted residue
+       stage; the converter bench prints TRIM beside the code its own
+       readings call for.
+   * - FC2
+     - The residue common mode drifted by up to 8 mV over the search and
+       followed the residue, because the switched-capacitor CMFB had no
+       loop gain on the second stage's gate need.
+     - blocks calibration, dnl
+     - NB comes from a replica of the second stage, built of the same
+       units; dummy switches take back the charge left on CMX; the
+       converter deck runs without device bypass.
+     - Covered: the residue bench prints δ in calibration and after
+       residues of 0 and ±0.4 V, within 0.12 mV on the extracted stage at
+       ss_cold and ss_hot. Unmet in the whole converter, where the fine
+       ladder's middle tap moves at the decisions (F3); listed in
+       signoff/pending as common_mode_at_decision.
+   * - FC3
+     - The input switches were bootstrapped NMOS gates alone, not the
+       specification's transmission gates.
+     - departs from the specification
+     - Each input switch is a transmission gate with a bootstrapped NMOS
+       side.
+     - Covered: the residue bench prints the switch resistance from 0.5 V
+       to 1.3 V at ss_cold and ss_hot in CI.
+   * - FC4
+     - The startup figure was zero by construction: the bias settled
+       during the 1 us ramp and negative times were clamped.
+     - the row could not fail
+     - The startup bench steps the supply in 10 ns and prints a second
+       figure from a 100 us ramp; nothing is clamped.
+     - Covered: the startup row at every corner in CI.
+   * - FC5
+     - Code-centre DC levels cannot see a wrong span, so a dead
+       calibration passed every transistor row.
+     - a dead calibration passes
+     - The model is to run its own calibration on the block figures and
+       the converter's levels, noiseless, and compare its TRIM with the
+       transistors'.
+     - Covered in part: cal_search. To come: model_agreement, listed in
+       signoff/pending.
+   * - FC6
+     - The residue netlist repeated one unit sixteen times.
+     - costs the layout and LVS
+     - One subcircuit, astep_dac_unit, repeated as instances.
+     - Covered: LVS of the drawn residue stage in the configuration
+       astep_residue.
+   * - FC7
+     - The fine comparators cannot reject the common mode: at threshold 24
+       the low-side pair is cut off.
+     - rules out one fix of FC1
+     - Dropped as a fix; the measured shift goes to the model.
+     - Run outside CI: the comparator_cm bench at tt, ss_cold, ss_hot and
+       ff_cold gives −1.88 mV to −2.01 mV a mV of residue common mode at
+       thresholds 24 and 31.
+   * - FC8
+     - The trim range was centred on a span of 1, away from the gain, so a
+       negative common-mode difference pinned TRIM at 0.
+     - blocks dnl on a tail die
+     - Fixed end resistors of 7E/2 put code 16 at s = 0.953, the typical
+       gain of the extracted stage with its common-mode term (F4).
+     - Covered: the converter bench prints TRIM at every corner. To come:
+       each model die's TRIM.
+   * - FC9
+     - A reset long enough for the CMFB would overrun the converter's CPU
+       budget.
+     - costs the CI aim
+     - The replica loop settles in 1.8 us from a 10 ns supply step at the
+       slowest corner; RST_N stays low 2 us.
+     - Covered: the converter bench prints its CPU time at every corner;
+       the README gives the figures of the CI run.
+   * - FC10
+     - A noisy model cannot agree with a noiseless transient on TRIM.
+     - makes the TRIM check flaky
+     - The model is to calibrate without noise for that comparison.
+     - To come: model_agreement, listed in signoff/pending.
+   * - F2
+     - Found in the first extraction: clocked wires coupled 13 fF onto the
+       floating CMFB nodes CMX, SENSE and REP, which put the residue
+       common mode 10 mV to 12 mV above CMREF.
+     - blocks calibration
+     - Clocked nets are kept off those nets and shielded, outputs couple
+       evenly to CMX, and dummy switches on P1AB take back the charge of
+       the CMX switches (note 'Residue common mode moved by the drawn CMFB
+       wiring').
+     - Covered: the residue bench on the extracted stage at ss_cold and
+       ss_hot in CI.
+   * - F3
+     - Found in the converter run: the fine ladder's middle tap is kicked
+       about 10 mV by the residue swing and 7 mV to 19 mV by the fine
+       comparators and recovers over 45 ns to 75 ns, so the common mode
+       at the decisions scatters with the data.
+     - blocks the common-mode limits of FC2
+     - Not fixed. CMREF at VCM, a ladder of half resistance and 50 fF tap
+       capacitors were tried.
+     - Printed by the converter bench; listed in signoff/pending as
+       common_mode_at_decision.
+   * - F4
+     - Found with the extracted stage: the gain fell 2.5 % below the
+       schematic's, and the bench judged the search on the differential
+       margin although comparator 24 compares RESP with FP8 alone, so two
+       decisions at ss_cold and ss_hot were counted wrong that the
+       comparator made rightly.
+     - hides a working calibration
+     - The bench judges each decision on residue − 2 (RESP − FP8) and
+       prints the differential count beside it; code 16 moves to the
+       extracted gain (FC8). Note 'Search judged on the wrong margin, trim
+       off centre after extraction'.
+     - Covered: cal_search at every corner in CI.

@@ -20,8 +20,8 @@
 # replica. Metal 2 runs horizontal, metal 3 vertical.
 #
 # Pins, each labelled on its edge, x and y in um from the lower left corner
-# (the VSS rail's centre is at y 0.38). The cell is 154.57 um wide and
-# 150.25 um high. Nets on both side edges are one port. The right-edge pins
+# (the VSS rail's centre is at y 0.38). The cell is 156.68 um wide and
+# 150.94 um high. Nets on both side edges are one port. The right-edge pins
 # from FORCE to SAMPLEB keep the DAC row's order of buses from the bottom.
 #
 #   | pin     | side   | position | layer |
@@ -50,11 +50,12 @@
 #   | INN     | right  | y 13.40  | m2    |
 #   | INP     | right  | y 14.10  | m2    |
 #   | SAMPLEB | right  | y 18.06  | m2    |
-#   | OUTP    | right  | y 50.83  | m2    |
-#   | OUTN    | right  | y 52.23  | m2    |
-#   | TOPP    | right  | y 53.62  | m2    |
-#   | TOPN    | right  | y 55.02  | m2    |
-#   | PB      | right  | y 59.23  | m2    |
+#   | P1AB    | right  | y 23.38  | m2    |
+#   | OUTP    | right  | y 51.53  | m2    |
+#   | OUTN    | right  | y 52.93  | m2    |
+#   | TOPP    | right  | y 54.33  | m2    |
+#   | TOPN    | right  | y 55.73  | m2    |
+#   | PB      | right  | y 59.93  | m2    |
 #
 # VSS tracks (m2) between OUTP, OUTN, TOPP and TOPN and on either side of
 # them also reach the right edge, so the summing nodes and outputs leave

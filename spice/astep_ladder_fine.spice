@@ -48,9 +48,10 @@ XRF30  FP14  FP15  VSS  sky130_fd_pr__res_high_po w=5.73 l=30
 * ----------------------------------------------------------------------
 * Every segment is built from one element E (w=5.73 l=6.1, 0.236 R_f) so
 * that head and body resistance scale alike: 4E, 2E, E, E/2 and E/4 for
-* T4 to T0, and a fixed 5E/3 at each string end. The fixed part puts code
-* 16 at the typical residue gain, s = 0.98, so the search ends inside the
-* range at every corner. The switches of a set bit leave k/(1+k) of its
+* T4 to T0, and a fixed 7E/2 at each string end. The fixed part puts code
+* 16 at the typical gain of the extracted residue stage, s = 0.953 (its
+* summing-node wiring takes 2.5 % more than the schematic's 0.98), so the
+* search ends inside the range at every corner. The switches of a set bit leave k/(1+k) of its
 * segment.
 * The string drops about 40 mV across an end, and the switch resistance
 * follows its gate drive there, so the segments are ordered T4 half, T0,
@@ -70,10 +71,11 @@ XREP10  P4     P5     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
 XREP11  P4     P5     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
 XREP12  P5     P6S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
 XREP13  P6S1   P6     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP14  P6     P7     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1  $ fixed 5E/3
+XREP14  P6     P7     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1  $ fixed 7E/2
 XREP15  P7     P7S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP16  P7S1   FP15   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP17  P7     FP15   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
+XREP16  P7S1   P7S2   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
+XREP17  P7S2   FP15   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
+XREP18  P7S2   FP15   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
 * VREFN end
 XREN1   VREFN  N1S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1  $ element E, 0.236 R_f
 XREN2   N1S1   N1     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
@@ -88,10 +90,11 @@ XREN10  N4     N5     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
 XREN11  N4     N5     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
 XREN12  N5     N6S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
 XREN13  N6S1   N6     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN14  N6     N7     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1  $ fixed 5E/3
+XREN14  N6     N7     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1  $ fixed 7E/2
 XREN15  N7     N7S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN16  N7S1   FN15   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN17  N7     FN15   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
+XREN16  N7S1   N7S2   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
+XREN17  N7S2   FN15   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
+XREN18  N7S2   FN15   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
 * Each segment gets unit switches in proportion to its conductance, so every
 * switch is the same fraction k of its segment and the binary ratios hold
 * however the on-resistance moves over corners; a larger k shrinks every
