@@ -4,21 +4,21 @@ astep is an 8-bit, 5 MS/s fully differential two-step flash ADC on SKY130 that c
 
 ## 1. Design
 
-The input is sampled by bootstrapped NMOS gates onto the capacitor array of the residue stage. On the same edge a 4-bit coarse flash compares the live input with the taps of a res_high_po ladder. The residue stage, a switched-capacitor multiplying DAC with a gain of 8 around a two-stage Miller OTA with switched-capacitor CMFB, subtracts the coarse estimate and amplifies the rest. A 5-bit fine flash with one bit of redundancy resolves the residue over 200 mV of input, so coarse errors up to 50 mV are corrected. Every comparator is a differential-difference StrongARM latch with no preamplifier. At power-up the logic trims the span of the fine ladder to the gain of the residue stage in a five-step binary search.
+The input is sampled through transmission gates, whose NMOS sides are bootstrapped, onto the capacitor array of the residue stage. On the same edge a 4-bit coarse flash compares the live input with the taps of a res_high_po ladder. The residue stage, a switched-capacitor multiplying DAC with a gain of 8 around a two-stage Miller OTA, subtracts the coarse estimate and amplifies the rest. Its switched-capacitor CMFB takes the fine ladder's middle tap as reference and its NB from a replica of the OTA's second stage. A 5-bit fine flash with one bit of redundancy resolves the residue over 200 mV of input, so coarse errors up to 50 mV are corrected. Every comparator is a differential-difference StrongARM latch with no preamplifier. At power-up the logic trims the span of the fine ladder to the gain of the residue stage in a five-step binary search. The residue stage is drawn and every bench that uses it simulates its extraction.
 
 ```
   VINP VINN          VREFP VREFN VCM                          CLK  RST_N
     |    |              |     |    |                            |     |
     +----+--[ residue stage x8 ]----------+--[ fine flash 31 ]---+     |
     |       16 units and Cf = 2 units      |   fine ladder with   |     |
-    |       bootstrapped input gates, OTA  |   5-bit end trims    | FINE|
-    |       auto-zeroed, SC CMFB           |        ^ TRIM        v     v
+    |       input TGs, bootstrapped NMOS,  |   5-bit end trims    | FINE|
+    |       OTA auto-zeroed, replica CMFB  |        ^ TRIM        v     v
     +--[ coarse flash 15 ]-- COARSE ------>+--[ calibration logic, encoders,
         coarse ladder                           correction adder ]--> D[7:0] VALID CAL_DONE
   bias (self-biased), clock phases (non-overlapping), bootstraps, switch drivers
 ```
 
-The blocks are listed below, one subcircuit a file in spice/ and the logic in rtl/.
+The blocks are listed below, one subcircuit a file in spice/, the logic in rtl/ and the layout scripts in layout/.
 
 | Block | File | Function |
 |---|---|---|
@@ -26,12 +26,14 @@ The blocks are listed below, one subcircuit a file in spice/ and the logic in rt
 | astep_core | spice/astep_core.spice | analog converter below the logic |
 | astep_clock | spice/astep_clock.spice | non-overlapping phases, comparator clocks, CAL taken at the sampling edge |
 | astep_bias | spice/astep_bias.spice | beta-multiplier current reference with start-up |
-| astep_residue | spice/astep_residue.spice | MIM array, input and DAC switches, drivers, SC CMFB |
+| astep_residue | spice/astep_residue.spice, layout/astep_residue.tcl | MIM array, input gates, DAC units, drivers, SC CMFB; drawn |
+| astep_dac_unit | spice/astep_dac_unit.spice | one DAC unit's switches and drivers, repeated as instances |
 | astep_ota | spice/astep_ota.spice | two-stage Miller OTA with switched sample-phase compensation |
+| astep_cm_replica | spice/astep_cm_replica.spice | replica of the OTA's second stage that sets NB for the CMFB |
 | astep_bootstrap | spice/astep_bootstrap.spice | holds an NMOS gate at VDD above its source |
 | astep_comparator | spice/astep_comparator.spice | differential-difference StrongARM with static tail, steering cascodes and done gate, SR latch |
 | astep_flash_coarse, astep_flash_fine | spice/ | 15 and 31 comparators |
-| astep_ladder_coarse, astep_ladder_fine | spice/ | res_high_po ladders, fine one with 5-bit end trims |
+| astep_ladder_coarse, astep_ladder_fine | spice/ | res_high_po ladders, fine one with 5-bit end trims, code 16 at a span of 0.953 |
 | astep_logic | rtl/astep_logic.sv | reset synchroniser, trim search, encoders, correction adder |
 
 The ports of the top level are given below.
@@ -42,42 +44,45 @@ The ports of the top level are given below.
 | VINP, VINN | analog input | 0.9 V ± 0.4 V each |
 | VREFP, VREFN, VCM | bench reference | 1.30 V, 0.50 V, 0.90 V |
 | CLK | clock input | 5 MHz, 50 % duty cycle |
-| RST_N | reset input | asserts at once, releases through one flip-flop; low for at least 2 µs after VDD reaches 1.71 V, with CLK and the references running |
+| RST_N | reset input | asserts at once, releases through one flip-flop; low for at least 2 µs after VDD reaches 1.71 V, with CLK and the references running (the CMFB settles within 0.25 mV by 1.8 µs after a 10 ns supply step at ss_hot) |
 | D[7:0] | output | offset binary, 0 at −0.8 V |
 | VALID | output | high while D holds a calibrated conversion |
 | CAL_DONE | output | high once calibration has finished, at the sixth falling CLK edge after RST_N rises |
 
 ## 2. Results
 
-The figures below are the worst over the corners each row is judged at, from the CI run of 2026-12-24 (`make check` in a clean clone, commit "Converter bench: KLU, device bypass and 4 ns maximum step"). All are on the schematic with estimated wire loads; nothing is drawn or extracted yet.
+The figures below are the worst over the corners each row is judged at, from the CI run of 2026-12-24 (`.ci/run` in a clean clone with an empty HOME, commit "Search judged on what comparator 24 compares, code 16 at the extracted gain, layout fault for the Miller capacitors, crossings and review"). The residue stage is simulated from its extraction (capacitance only) in every bench that uses it: converter, residue, stability and noise. The bias, clock, comparators and ladders are simulated from their schematics, so signoff prints "on the schematic" for those rows too.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| dc_levels_tt, code error at 8 levels | at most 0.5 LSB | 0 LSB | tt | met |
-| dc_levels, code error at 8 levels | at most 1 LSB | 0 LSB | tt, ss_cold, ss_hot, ff_cold | met |
-| cal_conversions | at most 6 | 6 | every corner | met |
-| power at 5 MS/s | at most 7 mW | 3.37 mW | tt | met |
-| noise, input-referred | at most 1 mV | 0.51 mV | ff_cold | met |
-| fine_offset, mean and 3 sigma | within ±12 mV | 19.4 mV | ss_hot, 30 samples | missed, listed |
-| settle to 0.2 % | at most 70 ns | 33.4 ns | ss_cold | met |
-| stability_amplify | at least 60 deg | 91.8 deg | ss_hot | met |
-| stability_sample | at least 45 deg | 68.1 deg | ff_cold | met |
-| stability_cm | at least 45 deg | 83.9 deg | ff_cold | met |
-| startup, bias within 5 % after VDD reaches 1.71 V | at most 2 us | 0 us | every corner | met |
-| logic_reset, outputs unknown after reset | 0 | 0 | Icarus | met |
-| cal_search, wrong search decisions | 0 | 4 | tt, ss_cold, ss_hot | missed, listed |
-| model_agreement, dnl, sndr, logic_bench, flow rows | | | | not built, listed |
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| dc_levels_tt, code error at 8 levels | at most 0.5 LSB | 0 LSB | tt | extracted residue stage | met |
+| dc_levels, code error at 8 levels | at most 1 LSB | 0 LSB | every corner | extracted residue stage | met |
+| cal_conversions | at most 6 | 6 | every corner | extracted residue stage | met |
+| cal_search, wrong search decisions | 0 | 0 | every corner | extracted residue stage | met |
+| power at 5 MS/s | at most 7 mW | 3.53 mW | tt | extracted residue stage | met |
+| noise, input-referred | at most 1 mV | 0.47 mV | ff_cold | extracted residue stage | met |
+| settle to 0.2 % | at most 70 ns | 37.8 ns | ss_cold | extracted residue stage | met |
+| settle_drawn, on the drawn block alone | at most 70 ns | 37.8 ns | ss_cold | extracted | met |
+| stability_amplify | at least 60 deg | 91.5 deg | ss_hot | extracted residue stage | met |
+| stability_sample | at least 45 deg | 68.2 deg | ff_cold | extracted residue stage | met |
+| stability_cm | at least 45 deg | 72.8 deg | ff_cold | extracted residue stage | met |
+| stability_replica | at least 45 deg | 58.4 deg | ff_cold | extracted residue stage | met |
+| startup, bias within 5 % after a 10 ns supply step | at most 2 µs | 0.092 µs | ss_hot | schematic | met |
+| fine_offset, mean and 3 sigma | within ±12 mV | 19.3 mV | ss_hot, 30 samples | schematic | missed, listed |
+| logic_reset, outputs unknown after reset | 0 | 0 | Icarus | RTL | met |
+| DRC and LVS of astep_residue | clean, matched | clean, matched | | layout | met |
+| model_agreement, dnl, sndr, logic_bench, flow rows | | | | | not built, listed |
 
-The bias reaches 5 % of its final current before the supply crosses 1.71 V, so the startup figure is 0. The same run gave these codes and trim results from the converter bench:
+The converter bench in the same run gave the figures below. TRIM is the code the search ended at; "expected" is the code that the residue and the threshold-24 taps of the same run call for, judged on what comparator 24 compares (RESP against FP8), and "differential" the code that a differential comparison would call for. δ is the residue common mode less the fine ladder's middle tap, over the five search decisions and at the conversion residues nearest +0.4 V and 0.
 
-| Corner | Code at −0.85 V | Code at +0.85 V | Final TRIM | Power |
-|---|---|---|---|---|
-| tt | 0 | 255 | 0 | 3.37 mW |
-| ss_cold | 0 | 255 | 0 | 2.30 mW |
-| ss_hot | 0 | 255 | 0 | 3.17 mW |
-| ff_cold | 0 | 255 | 8 | 3.51 mW |
+| Corner | TRIM | Expected | Differential | δ in the search, mV | δ near +0.4 V, mV | δ near 0, mV | Power | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 16 | 18 | 15 | −1.22 to +0.74 | +3.37 at +0.22 V | +2.10 | 3.53 mW | 6.9 min |
+| ss_cold | 22 | 21 | 18 | +0.21 to +0.85 | −0.28 at +0.36 V | +2.68 | 2.38 mW | 7.8 min |
+| ss_hot | 18 | 19 | 17 | −0.41 to +0.89 | +3.87 at +0.22 V | +2.28 | 3.32 mW | 7.0 min |
+| ff_cold | 15 | 15 | 13 | −0.78 to +0.13 | +2.84 at +0.22 V | +1.81 | 3.67 mW | 11.4 min |
 
-TRIM ends at 0 at three corners because the search decisions are moved by the residue common mode; cal_search counts them. The eight DC levels still give their codes because the error stays below the fine redundancy.
+The search works at every corner, and code 16 sits at the typical corner. The common mode at the decisions is not yet within its limits (±0.5 mV against δ at +0.4 V, ±1 mV at 0): the fine ladder's middle tap is still moving at each decision, and signoff/pending lists it as common_mode_at_decision. The residue bench alone holds δ within 0.12 mV at ss_cold and ss_hot. The corner crossings are recorded in 'astep corner crossings'.
 
 ## 3. Run time
 
@@ -85,30 +90,42 @@ The time of each bench in the same CI run is given below, each run on one core. 
 
 | Bench | Runs | Time | Longest run |
 |---|---|---|---|
-| converter | 4 corners | 27.8 min | 9.96 min, ff_cold |
-| comparator | 90 samples | 25.8 min | 21 s |
-| residue | 2 corners | 1.1 min | 32 s |
-| stability | 4 corners | 0.3 min | 7 s |
-| noise | 4 corners | 0.2 min | 4 s |
+| converter | 4 corners | 33.1 min | 11.4 min, ff_cold |
+| comparator | 90 samples | 24.2 min | 21 s |
+| residue | 2 corners, astep.toml | 7.3 min | 3.7 min, ss_cold |
+| residue | 2 corners, astep_residue.toml | 7.1 min | 3.6 min, ss_cold |
+| stability | 4 corners | 4.7 min | 79 s, ss_hot |
+| noise | 4 corners | 1.7 min | 30 s, ss_hot |
 | startup | 4 corners | under 0.1 min | under 1 s |
 | logic | 1 | under 0.1 min | under 1 s |
+| fault miller_tenth (layout, extraction, stability at 4 corners) | 1 | 1.6 min | |
+| fault array_bridge_via (layout, LVS) | 1 | 6 s | |
 
-The whole of `.ci/run`, package installation included, took 614 s of wall time on 8 cores. Each converter corner stays under 16 minutes on one core; at −40 °C it needs about 1.6 times the Newton iterations of 27 °C (note 'Converter run over its CPU budget').
+The whole of `.ci/run`, package installation included, took 1021 s (17.0 min) of wall time on 8 cores. Each converter corner stays under 16 minutes on one core.
 
-## 4. Sign-off
+## 4. Layout
 
-`signoff` is a tool the project needs; it is installed on the machine and is not part of this repository. `make check` runs `signoff run signoff/astep.toml`, whose last line is the verdict. Only SIGNOFF PASS is signed off. The verdict today is SIGNOFF OPEN: every row, cell and fault that is unmet or not built yet is in signoff/pending with its figure and reason, and `make check` prints that list.
+The residue stage is drawn by layout/astep_residue.tcl and the scripts it calls, which place the kit's device generators and draw every wire; `make layout` builds build/layout/astep_residue.gds. The cell is 53 929 µm². The MIM array is common-centroid with a ring of dummies, and the OTA input pair common-centroid with dummies. `signoff run signoff/astep_residue.toml` gives zero DRC errors, an LVS match and settle_drawn on the extraction. The plot below is made by `make layout-png` (scripts/layout_png.py) from the built GDS.
 
-## 5. How to run
+![astep_residue layout](doc/astep_residue_layout.png)
 
-The tools are ngspice, Icarus Verilog, Yosys, tclsh, GNU time and `signoff`, with the sky130A kit under PDK_ROOT. The commands are given below.
+## 5. Sign-off
+
+`signoff` is a tool the project needs; it is installed on the machine and is not part of this repository. `make check` runs `signoff run` on signoff/astep.toml (the converter's rows) and on signoff/astep_residue.toml (the drawn residue stage), each of whose last line is the verdict. Only SIGNOFF PASS is signed off. The verdict today is SIGNOFF OPEN for the converter and SIGNOFF PASS for the residue stage: every row, cell and fault that is unmet or not built yet is in signoff/pending with its figure and reason, and `make check` prints that list.
+
+## 6. How to run
+
+The tools are ngspice, Icarus Verilog, Yosys, tclsh, GNU time, Magic, Netgen, KLayout and `signoff`, with the sky130A kit under PDK_ROOT. The commands are given below.
 
 | Command | Does |
 |---|---|
 | `make` | the whole converter at tt, printing its levels, codes, search steps and trim |
-| `make check` | builds the logic, runs the project's own tests, `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make layout` | draws the residue stage into build/layout/astep_residue.gds |
+| `make layout-png` | redraws doc/astep_residue_layout.png from the built GDS |
+| `make crossings` | runs block benches at the corner crossings of bench/crossings.toml, outside CI |
+| `make check` | builds the logic and the layout, runs the project's own tests, `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `.ci/run` | installs make, tcl, patch and time, then runs `make check` |
 
-## 6. Documents
+## 7. Documents
 
-The review 'astep architecture review' gives each case found in the plan, its fix and the run that covers it. Each design failure met on the way has a short note under doc/failures, with its cause and fix.
+The review 'astep architecture review' gives each case found in the plan, its fix and the run that covers it. 'astep corner crossings' records the block benches at the corners that CI leaves out. Each design failure met on the way has a short note under doc/failures, with its cause and fix.

@@ -8,3 +8,5 @@
 2. The extracted residue stage has a gain 2.5 % below the schematic's (−3.9 % to −4.8 % against −1.9 %), from the wiring capacitance at the summing nodes, so code 16 at s = 0.98 was 8 codes above the typical search result.
 
 **Fix.** The bench judges each decision, and works out the expected TRIM, on the threshold the comparator sees, residue − 2 (RESP − FP8), with the same 3 mV band. It prints the differential count and the differential expected TRIM beside them, so the size of the common-mode term stays visible. The fixed end resistor of the fine ladder grows from 5E/3 to 7E/2, which puts code 16 at s = 0.953.
+
+**Result.** In the CI run of 2026-12-24 on the extracted stage, no search decision was wrong at any corner; the search ended at TRIM 16 at tt, 22 at ss_cold, 18 at ss_hot and 15 at ff_cold, against 18, 21, 19 and 15 expected (the README gives the whole table).
