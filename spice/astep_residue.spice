@@ -5,11 +5,12 @@
 .subckt astep_residue VDD VSS INP INN VREFP VREFN VCM CMREF P1 P1B P1A P1AB P2 P2B
 + CAL CALS C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 NB PB OUTP OUTN
 
-* P1AB is not used. P1A drives its switches directly or through a bootstrap.
+* P1A drives its switches directly or through a bootstrap, P1AB only the
+* CMFB dummies.
 
 * ---- amplifier ---------------------------------------------------------
 * The P array feeds INN of the OTA, so OUTP follows VINP.
-XOTA     VDD VSS TOPN TOPP OUTP OUTN CMX NB PB GATEAZ astep_ota
+XOTA     VDD VSS TOPN TOPP OUTP OUTN CMX NB PB GATEAZ SENSE astep_ota
 
 * ---- bootstraps --------------------------------------------------------
 * In the sample phase every auto-zero and CMFB switch passes a level within
@@ -69,20 +70,32 @@ XMAZN    OUTN     GATEAZ   TOPN     VSS      sky130_fd_pr__nfet_01v8 W=4     L=0
 * ---- common-mode feedback ------------------------------------------
 * CMREF is the middle tap of the fine ladder, the common mode that the
 * fine comparators hold the residue against.
-* CMX has no DC path. Its switches pass about NB, where a plain NMOS with
-* its gate at VDD still conducts at ss_cold (kOhms against 0.1 pF).
-XCCMP    OUTP     CMX      sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 0.3 pF, half the gate load of CMX
-XCRP     RTOPP    RBOTP    sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 0.1 pF, a third of Ccm
-XMROP    OUTP     GATEAZ   RTOPP    VSS      sky130_fd_pr__nfet_01v8 W=0.5   L=0.15  ad=0.145   as=0.145   pd=1.58    ps=1.58
+* Cr carries CMREF less REP to Ccm, and REP is the gate level that the
+* second stage needs with its output at CMREF, so the output common mode
+* lands on CMREF. Cr is three times Ccm, and with the gate load on CMX the
+* loop removes 60 % of its error each clock, so it settles within the reset.
+* CMX has no DC path. Its switches pass about REP, where a plain NMOS with
+* its gate at VDD still conducts at ss_cold (kOhms against 1 pF).
+XREPL    VDD VSS SENSE CMREF NB REP astep_cm_replica
+XCCMP    OUTP     CMX      sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ Ccm 0.3 pF, half the gate load of CMX
+XCRP     RTOPP    RBOTP    sky130_fd_pr__cap_mim_m3_1 w=21 l=21  $ Cr 0.9 pF, three times Ccm
+XMROP    OUTP     GATEAZ   RTOPP    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
 XMRCP    CMX      P1A      RBOTP    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
-XMRVP    CMREF    GATECM   RTOPP    VSS      sky130_fd_pr__nfet_01v8 W=0.5   L=0.15  ad=0.145   as=0.145   pd=1.58    ps=1.58
-XMRNP    NB       P2       RBOTP    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58  $ NB is the rest level of CMX
+XMRVP    CMREF    GATECM   RTOPP    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMRNP    REP      P2       RBOTP    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
 XCCMN    OUTN     CMX      sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCRN     RTOPN    RBOTN    sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XMRON    OUTN     GATEAZ   RTOPN    VSS      sky130_fd_pr__nfet_01v8 W=0.5   L=0.15  ad=0.145   as=0.145   pd=1.58    ps=1.58
+XCRN     RTOPN    RBOTN    sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XMRON    OUTN     GATEAZ   RTOPN    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
 XMRCN    CMX      P1A      RBOTN    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
-XMRVN    CMREF    GATECM   RTOPN    VSS      sky130_fd_pr__nfet_01v8 W=0.5   L=0.15  ad=0.145   as=0.145   pd=1.58    ps=1.58
-XMRNN    NB       P2       RBOTN    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMRVN    CMREF    GATECM   RTOPN    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMRNN    REP      P2       RBOTN    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
+
+* Channel charge of XMRC and XMRN, left on the CMX side of Cr, raised the
+* output common mode by 1.2 mV to 2.4 mV. Each dummy turns on as XMRC opens
+* and takes it back. Both switches pass about REP with the same gate swing
+* as the dummies, so half a switch nulls it within 0.2 mV at every corner.
+XMDCP    CMX      P1AB     CMX      VSS      sky130_fd_pr__nfet_01v8 W=0.5   L=0.15  ad=0.145   as=0.145   pd=1.58    ps=1.58  $ CMX dummy, half of XMRCP
+XMDCN    CMX      P1AB     CMX      VSS      sky130_fd_pr__nfet_01v8 W=0.5   L=0.15  ad=0.145   as=0.145   pd=1.58    ps=1.58  $ pair with XMDCP
 
 * ---- unit 16: halves, one to each reference in the amplify phase ------
 XCP16A   TOPP     PLATEP16A sky130_fd_pr__cap_mim_m3_1 w=4 l=2  $ one cell
@@ -183,35 +196,7 @@ XCP15B   TOPP     PLATEP15 sky130_fd_pr__cap_mim_m3_1 w=4 l=2
 XCN15A   TOPN     PLATEN15 sky130_fd_pr__cap_mim_m3_1 w=4 l=2
 XCN15B   TOPN     PLATEN15 sky130_fd_pr__cap_mim_m3_1 w=4 l=2
 
-* ---- wire estimates ----------------------------------------------------
-CWTOPP   TOPP     VSS      25f  $ wire estimate
-CWTOPN   TOPN     VSS      25f  $ wire estimate
-CWOUTP   OUTP     VSS      30f  $ wire estimate
-CWOUTN   OUTN     VSS      30f  $ wire estimate
-CWCMX    CMX      VSS      10f  $ wire estimate
-CWGATEINP GATEINP  VSS      15f  $ wire estimate
-CWGATEINN GATEINN  VSS      15f  $ wire estimate
-CWGATEAZ GATEAZ   VSS      15f  $ wire estimate
-CWGATECM GATECM   VSS      5f  $ wire estimate
-CWRTOPP  RTOPP    VSS      2f  $ wire estimate
-CWRTOPN  RTOPN    VSS      2f  $ wire estimate
-CWRBOTP  RBOTP    VSS      2f  $ wire estimate
-CWRBOTN  RBOTN    VSS      2f  $ wire estimate
-CWPLATEP16A PLATEP16A VSS      2f  $ wire estimate
-CWPLATEP16B PLATEP16B VSS      2f  $ wire estimate
-CWPLATEN16A PLATEN16A VSS      2f  $ wire estimate
-CWPLATEN16B PLATEN16B VSS      2f  $ wire estimate
-CWSAMPLE SAMPLE   VSS      5f  $ wire estimate
-CWSAMPLEB SAMPLEB  VSS      30f  $ wire estimate
-CWFORCE  FORCE    VSS      20f  $ wire estimate
-CWP2     P2       VSS      30f  $ wire estimate
-CWP2B    P2B      VSS      30f  $ wire estimate
-CWCALS   CALS     VSS      20f  $ wire estimate
-CWP1CAL  P1CAL    VSS      5f  $ wire estimate
-CWP1CALB P1CALB   VSS      5f  $ wire estimate
-CWHALF   HALF     VSS      2f  $ wire estimate
-CWHALFB  HALFB    VSS      2f  $ wire estimate
-CWVREFP  VREFP    VSS      40f  $ wire estimate
-CWVREFN  VREFN    VSS      40f  $ wire estimate
+* Drawn in layout/astep_residue.tcl; benches simulate the extraction, so
+* no wire estimates stand here.
 
 .ends astep_residue
