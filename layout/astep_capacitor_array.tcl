@@ -415,27 +415,7 @@ proc astep_capacitor_array::draw {pins {column_pitch 0}} {
             }
         }
     }
-    set order {}
-    set left $nets
-    while {[llength $left]} {
-        set ready {}
-        foreach b $left {
-            set free 1
-            foreach a [dict get $above $b] {
-                if {[lsearch $order $a] < 0} {set free 0; break}
-            }
-            if {$free} {lappend ready $b}
-        }
-        if {![llength $ready]} {
-            error "capacitor array: pins and tracks block each other: $left"
-        }
-        set b [lindex $ready 0]
-        foreach candidate $ready {
-            if {[dict get $pins $candidate] < [dict get $pins $b]} {set b $candidate}
-        }
-        lappend order $b
-        set left [lsearch -all -inline -not -exact $left $b]
-    }
+    set order [draw::order $nets $above "capacitor array: pins and tracks" $pins]
 
     set y_first [expr {$y_bottom + $capm_y1 - $keepout - 0.3}]
     set y_level $y_first

@@ -200,28 +200,9 @@ proc astep_residue::jog_order {core_y row_y} {
             }
         }
     }
-    set order {}
-    set left [concat $nets [lsearch -all -inline -not -regexp [dict keys $row_y] \
-                                [format {^(%s)$} [join $nets |]]]]
-    while {[llength $left]} {
-        set ready {}
-        foreach b $left {
-            set free 1
-            if {[dict exists $after $b]} {
-                foreach a [dict get $after $b] {
-                    if {[lsearch $order $a] < 0} {set free 0; break}
-                }
-            }
-            if {$free} {lappend ready $b}
-        }
-        if {![llength $ready]} {
-            error "the gap's wires block each other: $left"
-        }
-        set b [lindex $ready 0]
-        lappend order $b
-        set left [lsearch -all -inline -not -exact $left $b]
-    }
-    return $order
+    set all [concat $nets [lsearch -all -inline -not -regexp [dict keys $row_y] \
+                               [format {^(%s)$} [join $nets |]]]]
+    return [draw::order $all $after "the gap's wires"]
 }
 
 # ---- top cell ------------------------------------------------------------

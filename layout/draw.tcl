@@ -222,6 +222,35 @@ proc draw::centre {rect} {
 
 # ---- taps ------------------------------------------------------------
 
+# Items in an order where each follows all those its list in after names;
+# of those free at once, the lowest rank goes first, else the first.
+proc draw::order {items after what {rank {}}} {
+    set order {}
+    set left $items
+    while {[llength $left]} {
+        set ready {}
+        foreach b $left {
+            set free 1
+            if {[dict exists $after $b]} {
+                foreach a [dict get $after $b] {
+                    if {[lsearch -exact $order $a] < 0} {set free 0; break}
+                }
+            }
+            if {$free} {lappend ready $b}
+        }
+        if {![llength $ready]} {error "$what block each other: $left"}
+        set b [lindex $ready 0]
+        if {$rank ne {}} {
+            foreach c $ready {
+                if {[dict get $rank $c] < [dict get $rank $b]} {set b $c}
+            }
+        }
+        lappend order $b
+        set left [lsearch -all -inline -not -exact $left $b]
+    }
+    return $order
+}
+
 # A row of substrate (ptap) or well (ntap) contacts from x1 to x2 centred
 # on y, strapped in li and metal 1.
 proc draw::tap {kind x1 x2 y} {
