@@ -8,7 +8,7 @@ CONVERTER := build/signoff/astep.sim.converter/spec/converter/tt
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT   := build/layout/astep_residue.gds
 
-.PHONY: all converter rtl layout layout-png tests check signoff pending crossings clean
+.PHONY: all converter rtl flow flow-png layout layout-png tests check signoff pending crossings clean
 
 all: converter
 
@@ -30,6 +30,20 @@ build/rtl/astep_logic: rtl/astep_logic.sv bench/astep_logic_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 	yosys -q -p 'read_slang rtl/astep_logic.sv; synth -top astep_logic; stat' > build/rtl/synth.log
+
+# ----------------------------------------------------------------------
+# Logic through the OpenROAD flow, sky130hd
+# ----------------------------------------------------------------------
+
+flow:
+	tclsh bench/flow.tcl
+
+# The plot in doc/ is the flow's own final picture, reduced.
+FLOW_PICTURE := build/flow/orfs/reports/sky130hd/astep_logic/base/final_all.webp.png
+
+flow-png:
+	test -f $(FLOW_PICTURE) || { echo "run make flow first"; exit 1; }
+	convert $(FLOW_PICTURE) -resize 550x550 -colors 64 -strip doc/astep_logic_layout.png
 
 # ----------------------------------------------------------------------
 # Layout of the residue stage
@@ -60,6 +74,7 @@ layout-png: $(LAYOUT)
 
 tests: rtl
 	tclsh tests/measure_test.tcl
+	tclsh tests/flow_report_test.tcl
 	tclsh tests/logic/run.tcl
 
 check: rtl tests layout signoff pending
