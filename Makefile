@@ -8,7 +8,7 @@ CONVERTER := build/signoff/astep.sim.converter/spec/converter/tt
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT   := build/layout/astep_residue.gds
 
-.PHONY: all converter rtl flow flow-png layout layout-png tests check signoff pending crossings clean
+.PHONY: all converter rtl flow flow-png layout layout-png datasheet-plots tests check signoff pending crossings clean
 
 all: converter
 
@@ -67,6 +67,10 @@ PYTHON_EXE ?= python3
 
 layout-png: $(LAYOUT)
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) doc/astep_residue_layout.png
+
+# Datasheet curves from the run folders of the last `make check`
+datasheet-plots:
+	python3 scripts/datasheet_plots.py build/signoff/astep/spec build/signoff/astep_residue/spec doc
 
 # ----------------------------------------------------------------------
 # Own tests, then sign-off

@@ -100,6 +100,10 @@ set num_threads=1
 save outp outn inp inn vdd vcm rin rplate i(vdd)
 tran 0.1n 1802n
 let r = v(outp) - v(outn)
+* waveform for the datasheet's settling plot, in the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata residue_step.dat r
 
 * settling of conversion 1, P2 from 303 ns to 401.5 ns
 meas tran rfinal find r at=401n
