@@ -60,6 +60,7 @@ layout-png: $(LAYOUT)
 
 tests: rtl
 	tclsh tests/measure_test.tcl
+	tclsh tests/model_test.tcl
 	tclsh tests/logic/run.tcl
 
 check: rtl tests layout signoff pending

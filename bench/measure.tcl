@@ -215,3 +215,106 @@ proc measure::trim_expected {codes thresholds residue {top 31}} {
     }
     return $expected
 }
+
+# ----------------------------------------------------------------------
+# Code density and spectrum of a converter's output
+# ----------------------------------------------------------------------
+
+# DNL of codes low to high from a uniform ramp: each code's count over
+# the mean count of those codes, less one. A missing code gives -1.
+proc measure::dnl {codes low high} {
+    if {![string is integer -strict $low] || ![string is integer -strict $high] || $high <= $low} {
+        error "measure: DNL needs a code range, not '$low $high'"
+    }
+    if {[llength $codes] == 0} { error "measure: no codes for the DNL" }
+    for {set code $low} {$code <= $high} {incr code} { set count($code) 0 }
+    set total 0
+    foreach code $codes {
+        if {![string is integer -strict $code]} { error "measure: code '$code' is not an integer" }
+        if {$code >= $low && $code <= $high} {
+            incr count($code)
+            incr total
+        }
+    }
+    if {$total == 0} { error "measure: no code falls within $low to $high" }
+    set mean [expr {double($total) / ($high - $low + 1)}]
+    set result {}
+    for {set code $low} {$code <= $high} {incr code} {
+        lappend result [expr {$count($code) / $mean - 1.0}]
+    }
+    return $result
+}
+
+# In-place radix-2 transform of real samples; returns {re im} lists.
+proc measure::fft {samples} {
+    set size [llength $samples]
+    if {$size < 2 || ($size & ($size - 1)) != 0} { error "measure: FFT length $size is not a power of 2" }
+    set bits 0
+    while {(1 << $bits) < $size} { incr bits }
+    set re [lrepeat $size 0.0]
+    set im [lrepeat $size 0.0]
+    for {set n 0} {$n < $size} {incr n} {
+        set reversed 0
+        for {set b 0} {$b < $bits} {incr b} {
+            if {$n & (1 << $b)} { set reversed [expr {$reversed | (1 << ($bits - 1 - $b))}] }
+        }
+        set value [lindex $samples $n]
+        if {![string is double -strict $value]} { error "measure: sample '$value' is not a number" }
+        lset re $reversed [expr {double($value)}]
+    }
+    set pi [expr {acos(-1.0)}]
+    for {set span 2} {$span <= $size} {set span [expr {$span * 2}]} {
+        set half [expr {$span / 2}]
+        for {set k 0} {$k < $half} {incr k} {
+            set angle [expr {-2.0 * $pi * $k / $span}]
+            set wr [expr {cos($angle)}]
+            set wi [expr {sin($angle)}]
+            for {set start $k} {$start < $size} {incr start $span} {
+                set other [expr {$start + $half}]
+                set ar [lindex $re $start]
+                set ai [lindex $im $start]
+                set br [lindex $re $other]
+                set bi [lindex $im $other]
+                set tr [expr {$wr * $br - $wi * $bi}]
+                set ti [expr {$wr * $bi + $wi * $br}]
+                lset re $start [expr {$ar + $tr}]
+                lset im $start [expr {$ai + $ti}]
+                lset re $other [expr {$ar - $tr}]
+                lset im $other [expr {$ai - $ti}]
+            }
+        }
+    }
+    return [list $re $im]
+}
+
+# SNDR in dB of a coherent sine in bin: its power over that of every
+# other bin up to Nyquist, DC left out. The signal must be the largest
+# bin, or the record is not the sine it claims to be.
+proc measure::sndr {samples bin} {
+    set size [llength $samples]
+    lassign [fft $samples] re im
+    set half [expr {$size / 2}]
+    if {![string is integer -strict $bin] || $bin < 1 || $bin >= $half} {
+        error "measure: signal bin '$bin' lies outside 1 to [expr {$half - 1}]"
+    }
+    set largest 1
+    set signal 0.0
+    set rest 0.0
+    set top 0.0
+    for {set k 1} {$k <= $half} {incr k} {
+        set power [expr {[lindex $re $k] ** 2 + [lindex $im $k] ** 2}]
+        if {$k < $half} { set power [expr {2.0 * $power}] }
+        if {$power > $top} {
+            set top $power
+            set largest $k
+        }
+        if {$k == $bin} {
+            set signal $power
+        } else {
+            set rest [expr {$rest + $power}]
+        }
+    }
+    if {$largest != $bin} { error "measure: the largest bin is $largest, not the signal bin $bin" }
+    if {$rest <= 0.0} { error "measure: no noise or distortion power beside the signal" }
+    return [expr {10.0 * log10($signal / $rest)}]
+}

@@ -1,0 +1,142 @@
+# ----------------------------------------------------------------------
+# model_test.tcl  known answers for DNL, SNDR and the model's inputs
+# ----------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root bench measure.tcl]
+source [file join $root bench model_run.tcl]
+set cases [file join $root tests cases]
+
+set passed 0
+set failed 0
+
+proc check {name condition} {
+    global passed failed
+    if {[uplevel 1 [list expr $condition]]} {
+        incr passed
+    } else {
+        incr failed
+        puts "FAIL $name"
+    }
+}
+
+proc check_error {name script pattern} {
+    global passed failed
+    if {[catch {uplevel 1 $script} message]} {
+        if {[string match $pattern $message]} {
+            incr passed
+            return
+        }
+        puts "FAIL $name: wrong error: $message"
+    } else {
+        puts "FAIL $name: no error"
+    }
+    incr failed
+}
+
+proc near {a b tolerance} { expr {abs($a - $b) <= $tolerance} }
+
+# Ideal 8-bit quantiser over +-0.8 V.
+set lsb [expr {1.6 / 256}]
+proc quantise {v} {
+    set code [expr {int(floor($v / $::lsb)) + 128}]
+    return [expr {$code < 0 ? 0 : ($code > 255 ? 255 : $code)}]
+}
+
+proc sine_codes {amplitude bin count} {
+    set pi [expr {acos(-1.0)}]
+    set codes {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend codes [quantise [expr {$amplitude * sin(2.0 * $pi * $bin * $n / $count + 0.1)}]]
+    }
+    return $codes
+}
+
+# ----------------------------------------------------------------------
+# DNL by code density
+# ----------------------------------------------------------------------
+
+set ramp {}
+foreach pair [model_run::ramp 0.8 16] { lappend ramp [quantise [lindex $pair 0]] }
+set dnl [measure::dnl $ramp 1 254]
+check "ideal ramp DNL is zero" {abs([measure::worst_abs $dnl]) < 1e-9}
+check "DNL has one value a code" {[llength $dnl] == 254}
+
+# Code 100 never appears: its samples go to 101.
+set missing {}
+foreach code $ramp { lappend missing [expr {$code == 100 ? 101 : $code}] }
+set dnl [measure::dnl $missing 1 254]
+check "missing code shows -1" {[near [lindex $dnl 99] -1.0 1e-9]}
+check "its neighbour takes it" {[near [lindex $dnl 100] 1.0 1e-9]}
+check "worst is the missing code" {[near [measure::worst_abs $dnl] -1.0 1e-9]}
+
+# Code 50 twice as wide as the rest, in either position of the list.
+set wide {}
+foreach code $ramp { lappend wide [expr {$code == 51 ? 50 : $code}] }
+set dnl [measure::dnl $wide 1 254]
+check "wide code above" {[lindex $dnl 49] > 0.99}
+check "wide code leaves 51 empty" {[near [lindex $dnl 50] -1.0 1e-9]}
+check "DNL ignores the order of the codes" {[measure::dnl [lreverse $wide] 1 254] eq $dnl}
+
+check_error "DNL of nothing" {measure::dnl {} 1 254} "*no codes*"
+check_error "DNL garbled code" {measure::dnl {1 2 x 4} 1 254} "*not an integer*"
+check_error "DNL reversed range" {measure::dnl $ramp 254 1} "*code range*"
+check_error "DNL codes outside the range" {measure::dnl {0 255 0} 1 254} "*no code falls*"
+
+# ----------------------------------------------------------------------
+# SNDR of a coherent sine
+# ----------------------------------------------------------------------
+
+set full [expr {0.8 - 0.5 * $lsb}]
+set sndr [measure::sndr [sine_codes $full 821 4096] 821]
+check "ideal 8-bit SNDR near 49.9 dB" {[near $sndr 49.9 0.2]}
+
+# Half the amplitude costs 6 dB, so a factor of 2 in power or amplitude shows.
+set half [measure::sndr [sine_codes [expr {$full / 2}] 821 4096] 821]
+check "half amplitude near 43.9 dB" {[near $half 43.9 0.4]}
+
+# A pure tone of known amplitude and added tone of known power.
+set tones {}
+set pi [expr {acos(-1.0)}]
+for {set n 0} {$n < 1024} {incr n} {
+    lappend tones [expr {sin(2.0 * $pi * 101 * $n / 1024) + 0.01 * sin(2.0 * $pi * 303 * $n / 1024)}]
+}
+check "two tones give 40 dB" {[near [measure::sndr $tones 101] 40.0 1e-6]}
+
+check_error "sine in the wrong bin" {measure::sndr [sine_codes $full 820 4096] 821} "*largest bin*"
+check_error "signal bin beyond Nyquist" {measure::sndr [sine_codes $full 821 4096] 2048} "*outside*"
+check_error "FFT length not a power of 2" {measure::sndr [lrange [sine_codes $full 821 4096] 0 4094] 821} "*power of 2*"
+check_error "garbled sample" {measure::sndr [lreplace [sine_codes $full 821 4096] 5 5 abc] 821} "*not a number*"
+
+# ----------------------------------------------------------------------
+# Model with an ideal die, and its parameter file
+# ----------------------------------------------------------------------
+
+set folder [file join $root build tests model]
+file mkdir $folder
+set image [model_run::build $folder]
+set codes {0 1 64 127 128 129 200 254 255}
+set levels {}
+foreach code $codes { lappend levels [expr {($code - 127.5) * $lsb}] }
+set run [model_run::run $image $folder ideal [file join $cases model_ideal.par] \
+             [model_run::levels $levels] 1 1 200e-9]
+check "ideal die converts code centres" {[dict get $run codes] eq $codes}
+check "ideal die trims to the span below its gain" {[dict get $run trim] == 15}
+set decisions {}
+foreach step [dict get $run steps] { lappend decisions [lindex $step end] }
+check "ideal search keeps the bits of 15" {$decisions eq {0 1 1 1 1}}
+
+check_error "garbled parameter file" {
+    model_run::run $image $folder garbled [file join $cases model_garbled.par] [model_run::levels {0.0}] 1 1 200e-9
+} "*vvp failed*"
+check "garbled file named in the log" {[string match "*line 2 is not a parameter record*" [read [open [file join $folder garbled.log]]]]}
+check_error "parameter file with records missing" {
+    model_run::run $image $folder missing [file join $cases model_missing.par] [model_run::levels {0.0}] 1 1 200e-9
+} "*vvp failed*"
+check "missing record named in the log" {[string match "*'unit 1' appears 0 times*" [read [open [file join $folder missing.log]]]]}
+check_error "no parameter file" {
+    model_run::run $image $folder absent [file join $cases no_such.par] [model_run::levels {0.0}] 1 1 200e-9
+} "*vvp failed*"
+
+puts "model: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
