@@ -79,6 +79,7 @@ datasheet-plots:
 tests: rtl
 	tclsh tests/measure_test.tcl
 	tclsh tests/flow_report_test.tcl
+	tclsh tests/model_test.tcl
 	tclsh tests/logic/run.tcl
 
 check: rtl tests layout signoff pending
