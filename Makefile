@@ -80,7 +80,7 @@ tests: rtl
 	tclsh tests/measure_test.tcl
 	tclsh tests/flow_report_test.tcl
 	tclsh tests/model_test.tcl
-	tclsh tests/logic/run.tcl
+	tclsh tests/logic/run.tcl --strict
 
 check: rtl tests layout signoff pending
 
