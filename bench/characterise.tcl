@@ -21,8 +21,8 @@ namespace eval characterise {
     variable coarse_window 0.04
     variable steps         6
     variable shift_mv      10
-    variable shift_window  0.018
-    variable shift_steps   4
+    variable shift_window  0.02
+    variable shift_steps   5
 
     # Comparators a circuit. The kit's per-instance models make the set-up
     # of one circuit grow with the square of its devices.
@@ -204,6 +204,7 @@ cwresn resn 0 100f
     set stop [expr {[llength $conversions] * $period + 2e-9}]
     set control "save resp resn f0
 tran 0.2n $stop 0 4n
+rusage time
 let residue = v(resp) - v(resn)
 let delta = (v(resp) + v(resn)) / 2 - v(f0)
 "
@@ -362,15 +363,16 @@ proc characterise::member_wiring {member} {
 
 # Direction in which the trip point of fine comparator i moves when the
 # residue common mode rises: down where RESP meets the higher reference,
-# up where RESN does. Comparator 16 moves down too.
+# up where RESN does. Comparator 16 moves down too. The window of the
+# shifted pass is centred on a shift of 1.2 mV a mV; the outer
+# comparators move by up to 2.8 mV a mV at ff_cold.
 proc characterise::shift_sign {i} {
-    return [expr {$i >= 16 ? 1 : -1}]
+    return [expr {$i >= 16 ? 1.2 : -1.2}]
 }
 
 # Bisection window of each member. The first pass centres on the rest
 # threshold; the shifted pass raises the residue common mode by shift_mv
-# and centres on half the shift of a comparator that compares RESP
-# with its REFP alone.
+# and centres on the shift given by shift_sign.
 proc characterise::bisection_start {members centre shifted vcm} {
     variable fine_window
     variable coarse_window
@@ -500,9 +502,11 @@ proc characterise::run {s} {
     set log [file join $folder characterise.log]
     set here [pwd]
     cd $folder
-    set status [catch {exec /usr/bin/time -f "%U %S" -o characterise.cpu ngspice -b characterise.sp > $log 2>@1} message]
+    # Warnings go to their own file: written unbuffered into the log they
+    # can split a record.
+    set status [catch {exec /usr/bin/time -f "%U %S" -o characterise.cpu ngspice -b characterise.sp > $log 2> characterise.err} message]
     cd $here
-    if {$status} { error "characterise: ngspice failed, see $log: $message" }
+    if {$status} { error "characterise: ngspice failed, see $log and characterise.err: $message" }
     return [list $log [llength $conversions] $conversions]
 }
 

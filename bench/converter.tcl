@@ -4,6 +4,9 @@
 
 set root [pwd]
 source [file join $root bench measure.tcl]
+source [file join $root bench characterise.tcl]
+source [file join $root bench model_run.tcl]
+source [file join $root bench model_die.tcl]
 
 proc setting {name {default {}}} {
     if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
@@ -290,6 +293,23 @@ foreach {name volts} [list i(vsrcp) $vrefp i(vsrcn) $vrefn i(vsrcm) $vcm] {
 }
 
 # ----------------------------------------------------------------------
+# Model of this corner on the same levels
+# ----------------------------------------------------------------------
+# The block figures are simulated again here, and the model calibrates
+# and converts without noise, like the transient.
+
+set model_settings [characterise::settings]
+dict set model_settings folder [file join $folder model]
+set model_levels [lrange $levels 0 [expr {[llength $codes] - 1}]]
+set model [model_die::agreement $model_settings $model_levels]
+set model_errors {}
+foreach model_code [dict get $model codes] result [lrange $results 0 [expr {[llength $codes] - 1}]] {
+    lappend model_errors [expr {$model_code - [lindex $result 2]}]
+}
+set model_error [expr {abs([measure::worst_abs $model_errors])}]
+set model_minutes [expr {[characterise::cpu_minutes [dict get $model_settings folder]] + [model_run::cpu_minutes]}]
+
+# ----------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------
 
@@ -305,6 +325,7 @@ foreach s $steps differential $thresholds_differential {
     lassign $s step trial residue threshold delta kept trim
     puts $summary [format "%-5d %-6d %-+10.5f %-+10.5f %-+12.5f %-+9.3f %-5d %-5d" $step $trial $residue $threshold $differential [expr {$delta * 1e3}] $kept $trim]
 }
+puts $summary "model codes [dict get $model codes]  model trim [dict get $model trim]  model trim_expected [dict get $model trim_expected]"
 puts $summary "trim $trim_final  trim_expected $trim_expected  trim_expected_differential $trim_expected_differential  cal_conversions $cal_conversions  power_mw [format %.3f [expr {$power * 1e3}]]  cpu_minutes [format %.2f $cpu_minutes]"
 close $summary
 
@@ -330,3 +351,7 @@ puts "residue_seen_v = [format %.5f $residue_seen]"
 puts "code_below_fs = [lindex $results end-1 2]"
 puts "code_above_fs = [lindex $results end 2]"
 puts "cpu_minutes = [format %.2f $cpu_minutes]"
+puts "model_error_lsb = $model_error"
+puts "model_trim_code = [dict get $model trim]"
+puts "model_trim_expected = [dict get $model trim_expected]"
+puts "model_cpu_minutes = [format %.2f $model_minutes]"

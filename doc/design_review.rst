@@ -54,8 +54,8 @@ figure not met, which stands in signoff/pending.
        k = 15, so one half cell moves charge; fine inputs of 12 um2; the
        OTA is auto-zeroed.
      - Covered: the converter bench prints the trim code and checks each
-       search step against the residue and taps of the same run. To come:
-       the model's dnl row.
+       search step against the residue and taps of the same run; the
+       model bench's dnl row takes six dies at every corner.
    * - DR4
      - A settling conversion plus five steps put CAL_DONE at the seventh
        falling edge, and an asynchronous release could split the step
@@ -102,8 +102,10 @@ figure not met, which stands in signoff/pending.
      - Converter and model runs alone took most of the 240 CPU-minutes.
      - costs the CI aim
      - The converter bench uses KLU, device bypass and a 4 ns maximum
-       step. To come: one ngspice session a die for the model, at most
-       1.5 minutes.
+       step. The model bench characterises a die in one ngspice session
+       and bisects the comparators in one transient a circuit; a die
+       takes 2.2 CPU minutes against 1.5 (note 'Model bench over its CPU
+       budget'), listed as model_cpu.
      - Covered: the converter bench prints ngspice's CPU time. In the CI
        run of 2026-12-24 the longest corner, ff_cold, took 9.96 minutes
        against 16, and the whole CI 614 s on 8 cores against 30 minutes;
@@ -113,7 +115,8 @@ figure not met, which stands in signoff/pending.
        0.02 LSB.
      - minor
      - Budgeted at 0.05 LSB and 0.04 LSB.
-     - To come: the model's dnl row.
+     - Covered: the model's dnl row; each die prints the span, unit,
+       ladder and offset terms of its worst coarse boundary.
    * - R1
      - A core fault that holds FINE[24] low ends the search at TRIM = 0
        while every DC code stays right, and the model's own calibration
@@ -130,8 +133,9 @@ figure not met, which stands in signoff/pending.
      - blocks dnl, unseen by DC levels
      - Every unit is two identical half-size cells and Cf is four, so a
        half unit is exactly one cell.
-     - Covered by construction in the residue stage. To come: the model's
-       dnl row.
+     - Covered by construction in the residue stage; the model bench
+       fits every unit's charge on the extracted stage and prints the
+       largest departure from their mean.
    * - R3
      - RST_N low for 2 us after VDD lets calibration start on an amplifier
        whose CMFB has not settled.
@@ -147,10 +151,12 @@ figure not met, which stands in signoff/pending.
        noise; the terms are 2 o24 + o(i-15) - o(i) and 6.2 mV, which make
        0.50 LSB before latch offset.
      - blocks dnl
-     - Not fixed yet. The offset and noise targets are to be tightened to
-       a total of 0.4 LSB, and the model is to draw decision noise in its
-       calibration.
-     - To come: the model's dnl row; listed in signoff/pending.
+     - The model draws decision noise in its calibration. The offset and
+       noise targets are not tightened yet.
+     - Covered: the model's dnl row at every corner. The model finds the
+       worst code where a coarse boundary lands, which need not be at
+       comparators 24 and 9, and prints its offset term; listed in
+       signoff/pending as dnl_budget.
    * - F1
      - Found in the converter run, not in the plan: away from mid-scale a
        fine comparator compares RESP with REFP alone, because at ss_cold
@@ -208,8 +214,10 @@ figure not met, which stands in signoff/pending.
      - The model is to run its own calibration on the block figures and
        the converter's levels, noiseless, and compare its TRIM with the
        transistors'.
-     - Covered in part: cal_search. To come: model_agreement, listed in
-       signoff/pending.
+     - Covered in part: cal_search. The converter bench runs the model of
+       its corner without noise on its levels and prints model_error_lsb
+       and model_trim_code beside trim_code; model_agreement stays
+       listed until that has run at every corner.
    * - FC6
      - The residue netlist repeated one unit sixteen times.
      - costs the layout and LVS
@@ -230,8 +238,9 @@ figure not met, which stands in signoff/pending.
      - blocks dnl on a tail die
      - Fixed end resistors of 7E/2 put code 16 at s = 0.953, the typical
        gain of the extracted stage with its common-mode term (F4).
-     - Covered: the converter bench prints TRIM at every corner. To come:
-       each model die's TRIM.
+     - Covered: the converter bench prints TRIM at every corner, and every
+       model die prints its TRIM, its TRIM without noise and the code its
+       figures call for.
    * - FC9
      - A reset long enough for the CMFB would overrun the converter's CPU
        budget.
@@ -243,8 +252,9 @@ figure not met, which stands in signoff/pending.
    * - FC10
      - A noisy model cannot agree with a noiseless transient on TRIM.
      - makes the TRIM check flaky
-     - The model is to calibrate without noise for that comparison.
-     - To come: model_agreement, listed in signoff/pending.
+     - The model calibrates without noise for that comparison.
+     - Covered by the converter bench's model run; model_agreement stays
+       listed until it has run at every corner.
    * - F2
      - Found in the first extraction: clocked wires coupled 13 fF onto the
        floating CMFB nodes CMX, SENSE and REP, which put the residue

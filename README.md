@@ -33,6 +33,8 @@ The blocks are listed below, one subcircuit a file in spice/ and the logic in rt
 | astep_flash_coarse, astep_flash_fine | spice/ | 15 and 31 comparators |
 | astep_ladder_coarse, astep_ladder_fine | spice/ | res_high_po ladders, fine one with 5-bit end trims |
 | astep_logic | rtl/astep_logic.sv | reset synchroniser, trim search, encoders, correction adder |
+| astep_frontend | model/astep_frontend.sv | real-number model of astep_core, parameters from block simulations |
+| astep_model | model/astep_model.sv | astep_frontend with astep_logic |
 
 The ports of the top level are given below.
 

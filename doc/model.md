@@ -1,0 +1,60 @@
+# astep real-number model
+
+## 1. Design
+
+The model replaces astep_core with equations in real-number SystemVerilog (model/astep_frontend.sv) and keeps the calibration logic as it is: model/astep_model.sv wires the front end to rtl/astep_logic.sv. Every figure of the front end comes from block simulations of the same die at the same corner, made by the model bench in one ngspice session and passed in a parameter file.
+
+At each falling edge of CLK the front end takes CAL and, 0.5 ns later, samples the differential input with kT/C noise. The coarse flash compares the live input 1 ns after the edge with the coarse ladder taps plus each comparator's offset, and COARSE is stable 2 ns after the edge. The residue is
+
+    r = g (8 vin - sum of c_j q_j) + offset + 8 g n_ota
+
+with c_j = +1 for a unit switched to VREFP and -1 otherwise, q_j the charge of unit j in volts at the input, and n_ota the OTA noise referred to the input. With CAL the residue is the calibration residue of the extracted stage instead. At the rising edge the fine comparators decide, and FINE is stable 2 ns later. Fine comparator i trips when
+
+    r + n_i > T_i(TRIM) + o_i + k_i delta(r)
+
+where T_i is the tap difference FPm - FNm (or its negative below the middle) at that TRIM code, o_i the comparator's offset, k_i its trip-point shift per volt of common mode, and delta(r) the residue common mode less the middle tap F0, a quadratic in the residue (its own measured value with CAL). This timing is what astep_logic expects: COARSE is taken at the rising edge and FINE at the next falling edge.
+
+The plusargs are listed below.
+
+| Plusarg | Meaning |
+|---|---|
+| +astep_params=FILE | parameter file, required |
+| +astep_seed=N | seed of the noise generators, default 1 |
+| +astep_noiseless | every noise source off |
+
+## 2. Parameters
+
+The parameter file holds one record a line, a name, its indices and one value. A record that is missing, repeated, out of range or not a number stops the simulation. The records are listed below.
+
+| Record | Count | Source |
+|---|---|---|
+| gain, offset | 1 each | residue stage, extracted, coarse sweep |
+| unit j | 15 | step of each DAC unit at its coarse count |
+| cal_residue, cm_cal | 1 each | residue stage with CAL |
+| cm_fit n | 3 | common mode less F0 against the residue |
+| coarse j | 15 | coarse ladder taps and comparator trip points, input volts |
+| fine_offset i, fine_shift i | 31 each | fine comparator trip points at the middle tap and 10 mV above it |
+| tap code m | 32 x 15 | fine ladder, FPm - FNm at each TRIM code |
+| noise_ktc, noise_ota, noise_comparator | 1 each | noise bench figures by corner, comparator noise from the budget |
+
+## 3. Characterisation
+
+The model bench (bench/model.tcl) characterises one die a sample in one ngspice session of four kinds of circuit, each reseeded from the sample's seed so that no two draw the same mismatch.
+
+| Circuit | What is simulated | Figures |
+|---|---|---|
+| residue stage | extracted astep_residue with astep_clock, bias, fine ladder as CMREF and the fine-flash load; 16 conversions at coarse counts 0 to 15, one repeat at count 8, two with CAL | gain, offset, unit charges, common mode against the residue, calibration residue and its common mode |
+| ladders | fine ladder at each of the 32 TRIM codes, coarse ladder | tap differences |
+| comparators | six circuits of eight comparators on their own ladders, each input through its source impedance; one transient clocks them every 16 ns and bisects all trip points at once | offset of each of the 46 comparators, shift of each fine one with a 10 mV rise of the residue common mode |
+
+The noise of the residue stage is not simulated in the session. Its input-referred figures are those that the noise bench printed for the extracted stage, and the fine comparators get the 0.1 mV a comparator (0.8 mV at the residue) of the architecture's budget, since no bench measures decision noise.
+
+The model then calibrates itself with noise and converts a ramp of 64 samples a code and a coherent 4096-point sine of 1.0022 MHz (bin 821) at full scale less half an LSB. The DNL comes from the code density of codes 1 to 254 and the SNDR from the spectrum. A second, noiseless run gives the static DNL and the TRIM without noise, and the bench works out the TRIM that the figures call for and the terms of the code width at each coarse boundary.
+
+## 4. Results
+
+The results are given in section 4 of this document's revision history in signoff/pending until every corner has run.
+
+## 5. Limits
+
+A comparator decision within about 2 mV of its trip point follows the decision before it, so each bisected trip point is uncertain by about ±2 mV at the residue (note 'Fine comparator decisions depend on the one before'). The unit charges come from one reading a count, so a unit's error includes the residue noise of the simulator, about 0.3 mV at the residue.
