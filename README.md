@@ -35,6 +35,8 @@ The blocks are listed below, one subcircuit a file in spice/, the logic in rtl/ 
 | astep_flash_coarse, astep_flash_fine | spice/ | 15 and 31 comparators |
 | astep_ladder_coarse, astep_ladder_fine | spice/ | res_high_po ladders, fine one with 5-bit end trims, code 16 at a span of 0.953 |
 | astep_logic | rtl/astep_logic.sv | reset synchroniser, trim search, encoders, correction adder |
+| astep_frontend | model/astep_frontend.sv | real-number model of astep_core, parameters from block simulations |
+| astep_model | model/astep_model.sv | astep_frontend with astep_logic |
 
 The ports of the top level are given below.
 
