@@ -53,7 +53,7 @@ The ports of the top level are given below.
 
 ## 2. Results
 
-The figures below are the worst over the corners each row is judged at, from the CI run of 2026-12-24 (`.ci/run` in a clean clone with an empty HOME, commit "Search judged on what comparator 24 compares, code 16 at the extracted gain, layout fault for the Miller capacitors, crossings and review"). The residue stage is simulated from its extraction (capacitance only) in every bench that uses it: converter, residue, stability and noise. The bias, clock, comparators and ladders are simulated from their schematics, so signoff prints "on the schematic" for those rows too.
+The figures below are the worst over the corners each row is judged at, from the CI run of 2026-12-24 (`.ci/run` in a clean clone with an empty HOME, commit "Pending: model rows as the model runs stand; datasheet draft"). The residue stage is simulated from its extraction (capacitance only) in every bench that uses it: converter, model, residue, stability and noise. The bias, clock, comparators and ladders are simulated from their schematics, so signoff prints "on the schematic" for those rows too. The datasheet gives the same rows with their sources.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -62,6 +62,7 @@ The figures below are the worst over the corners each row is judged at, from the
 | cal_conversions | at most 6 | 6 | every corner | extracted residue stage | met |
 | cal_search, wrong search decisions | 0 | 0 | every corner | extracted residue stage | met |
 | power at 5 MS/s | at most 7 mW | 3.53 mW | tt | extracted residue stage | met |
+| model_agreement, code difference at 8 levels | at most 1 LSB | 0 LSB | every corner | model and transistors | met |
 | noise, input-referred | at most 1 mV | 0.47 mV | ff_cold | extracted residue stage | met |
 | settle to 0.2 % | at most 70 ns | 37.8 ns | ss_cold | extracted residue stage | met |
 | settle_drawn, on the drawn block alone | at most 70 ns | 37.8 ns | ss_cold | extracted | met |
@@ -71,20 +72,23 @@ The figures below are the worst over the corners each row is judged at, from the
 | stability_replica | at least 45 deg | 58.4 deg | ff_cold | extracted residue stage | met |
 | startup, bias within 5 % after a 10 ns supply step | at most 2 µs | 0.092 µs | ss_hot | schematic | met |
 | fine_offset, mean and 3 sigma | within ±12 mV | 19.3 mV | ss_hot, 30 samples | schematic | missed, listed |
+| dnl, 6 dies a corner | below 0.5 LSB | 0.77 LSB | ff_cold sample 5 | model | missed, one die with no value, listed |
+| sndr, 1 MHz | at least 47 dB | 47.6 dB | ff_cold sample 5 | model | met on the dies that ran, listed |
+| logic_bench, around the model | 0 | 0 | Icarus | RTL and model | met |
 | logic_reset, outputs unknown after reset | 0 | 0 | Icarus | RTL | met |
+| flow_route, flow_setup, flow_hold | 0, at least 0 ns, at least 0 ns | 0, 10.08 ns, 0.26 ns | fast corner | sky130hd flow | met |
 | DRC and LVS of astep_residue | clean, matched | clean, matched | | layout | met |
-| model_agreement, dnl, sndr, logic_bench, flow rows | | | | | not built, listed |
 
 The converter bench in the same run gave the figures below. TRIM is the code the search ended at; "expected" is the code that the residue and the threshold-24 taps of the same run call for, judged on what comparator 24 compares (RESP against FP8), and "differential" the code that a differential comparison would call for. δ is the residue common mode less the fine ladder's middle tap, over the five search decisions and at the conversion residues nearest +0.4 V and 0.
 
-| Corner | TRIM | Expected | Differential | δ in the search, mV | δ near +0.4 V, mV | δ near 0, mV | Power | CPU |
-|---|---|---|---|---|---|---|---|---|
-| tt | 16 | 18 | 15 | −1.22 to +0.74 | +3.37 at +0.22 V | +2.10 | 3.53 mW | 6.9 min |
-| ss_cold | 22 | 21 | 18 | +0.21 to +0.85 | −0.28 at +0.36 V | +2.68 | 2.38 mW | 7.8 min |
-| ss_hot | 18 | 19 | 17 | −0.41 to +0.89 | +3.87 at +0.22 V | +2.28 | 3.32 mW | 7.0 min |
-| ff_cold | 15 | 15 | 13 | −0.78 to +0.13 | +2.84 at +0.22 V | +1.81 | 3.67 mW | 11.4 min |
+| Corner | TRIM | Expected | Differential | Model TRIM | δ in the search, mV | δ near +0.4 V, mV | δ near 0, mV | Power | CPU, ngspice and model |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 16 | 18 | 15 | 16 | −1.22 to +0.74 | +3.37 at +0.22 V | +2.10 | 3.53 mW | 9.5 + 2.4 min |
+| ss_cold | 22 | 21 | 18 | 19 | +0.21 to +0.85 | −0.28 at +0.36 V | +2.68 | 2.38 mW | 10.3 + 2.4 min |
+| ss_hot | 18 | 19 | 17 | 17 | −0.41 to +0.89 | +3.87 at +0.22 V | +2.28 | 3.32 mW | 9.5 + 2.0 min |
+| ff_cold | 15 | 15 | 13 | 14 | −0.78 to +0.13 | +2.84 at +0.22 V | +1.81 | 3.67 mW | 14.8 + 5.1 min |
 
-The search works at every corner, and code 16 sits at the typical corner. The common mode at the decisions is not yet within its limits (±0.5 mV against δ at +0.4 V, ±1 mV at 0): the fine ladder's middle tap is still moving at each decision, and signoff/pending lists it as common_mode_at_decision. The residue bench alone holds δ within 0.12 mV at ss_cold and ss_hot. The corner crossings are recorded in 'astep corner crossings'.
+The search works at every corner, and code 16 sits at the typical corner. The model's own noiseless calibration agrees within one code except at ss_cold, 3 codes below (trim_agreement in signoff/pending). The common mode at the decisions is not yet within its limits (±0.5 mV against δ at +0.4 V, ±1 mV at 0): the fine ladder's middle tap is still moving at each decision, and signoff/pending lists it as common_mode_at_decision. The residue bench alone holds δ within 0.12 mV at ss_cold and ss_hot. The corner crossings are recorded in 'astep corner crossings'.
 
 ## 3. Run time
 
@@ -92,18 +96,18 @@ The time of each bench in the same CI run is given below, each run on one core. 
 
 | Bench | Runs | Time | Longest run |
 |---|---|---|---|
-| converter | 4 corners | 33.1 min | 11.4 min, ff_cold |
-| comparator | 90 samples | 24.2 min | 21 s |
-| residue | 2 corners, astep.toml | 7.3 min | 3.7 min, ss_cold |
-| residue | 2 corners, astep_residue.toml | 7.1 min | 3.6 min, ss_cold |
-| stability | 4 corners | 4.7 min | 79 s, ss_hot |
-| noise | 4 corners | 1.7 min | 30 s, ss_hot |
-| startup | 4 corners | under 0.1 min | under 1 s |
-| logic | 1 | under 0.1 min | under 1 s |
-| fault miller_tenth (layout, extraction, stability at 4 corners) | 1 | 1.6 min | |
-| fault array_bridge_via (layout, LVS) | 1 | 6 s | |
+| converter, with its model run | 4 corners | 62.5 min | 23.0 min, ff_cold |
+| model | 24 dies | 91.3 min | 6.8 min, ff_cold sample 1 |
+| comparator | 90 samples | 33.2 min | 27 s |
+| residue | 2 corners, astep.toml | 8.8 min | 4.6 min, ss_cold |
+| residue | 2 corners, astep_residue.toml | 4.5 min | |
+| stability | 4 corners | 5.1 min | 88 s, tt |
+| noise | 4 corners | 3.0 min | 58 s, ss_hot |
+| flow | 1 | 2.4 min | |
+| startup, logic | 5 | under 0.2 min | |
+| faults miller_tenth and logic_adder_offset | 2 | 1.8 min | |
 
-The whole of `.ci/run`, package installation included, took 1021 s (17.0 min) of wall time on 8 cores. Each converter corner stays under 16 minutes on one core.
+The whole of `.ci/run`, package installation included, took 34.4 min of wall time on 8 cores, over the aim of 30 minutes; a model run outside CI shared the machine for part of it. The converter at ff_cold used 14.8 CPU minutes in ngspice and 5.1 more in its model run against 16 minutes a corner, and the model bench 2.0 to 5.6 CPU minutes a die against 1.5; both are listed in signoff/pending.
 
 ## 4. Layout
 
@@ -124,10 +128,12 @@ The tools are ngspice, Icarus Verilog, Yosys, tclsh, GNU time, Magic, Netgen, KL
 | `make` | the whole converter at tt, printing its levels, codes, search steps and trim |
 | `make layout` | draws the residue stage into build/layout/astep_residue.gds |
 | `make layout-png` | redraws doc/astep_residue_layout.png from the built GDS |
+| `make flow` | runs the logic through the stock OpenROAD flow on sky130hd |
+| `make datasheet-plots` | redraws the datasheet's curves from the run folders of `make check` (needs matplotlib) |
 | `make crossings` | runs block benches at the corner crossings of bench/crossings.toml, outside CI |
 | `make check` | builds the logic and the layout, runs the project's own tests, `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `.ci/run` | installs make, tcl, patch and time, then runs `make check` |
 
 ## 7. Documents
 
-The review 'astep architecture review' gives each case found in the plan, its fix and the run that covers it. 'astep corner crossings' records the block benches at the corners that CI leaves out. Each design failure met on the way has a short note under doc/failures, with its cause and fix.
+The review 'astep architecture review' gives each case found in the plan, its fix and the run that covers it. 'astep corner crossings' records the block benches at the corners that CI leaves out. 'astep datasheet' gives the converter's ports, timing, power-up and every figure; 'astep real-number model' and 'astep_logic in the OpenROAD flow' describe the model and the OpenROAD flow. Each design failure met on the way has a short note under doc/failures, with its cause and fix.

@@ -61,14 +61,69 @@ The trim moves the fine ladder's span s = 32 R_f / (30 R_f + 2 R_end) in 32 step
 
 ## 5. Performance
 
-MODEL_TABLE
+Every row of the specification and of the project is given below with its worst figure over the corners and samples it is judged at. All figures come from the CI run of 2026-12-24 (`.ci/run` in a clean clone, commit "Pending: model rows as the model runs stand; datasheet draft"). "Extracted" means the residue stage was simulated from its layout extraction (capacitance only) with the other blocks as schematics; noise is an estimate from .noise plus kT/C.
+
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| DC levels at typical | at most 0.5 LSB | 0 LSB | tt | transistors, extracted | met |
+| DC levels at every corner | at most 1 LSB | 0 LSB | all four | transistors, extracted | met |
+| conversions to calibrate | at most 6 | 6 | all four | transistors, extracted | met |
+| wrong search decisions | 0 | 0 | all four | transistors, extracted | met |
+| power at 5 MS/s | at most 7 mW | 3.53 mW | tt | transistors, extracted | met |
+| model against transistors, DC levels | at most 1 LSB | 0 LSB | all four | model and transistors | met |
+| input-referred noise (estimate) | at most 1 mV rms | 0.47 mV | ff_cold | extracted | met |
+| fine-comparator offset, 3 sigma | within ±12 mV | 19.3 mV | ss_hot, 30 samples | schematic, mismatch | missed |
+| settling to 0.2 % | at most 70 ns | 37.8 ns | ss_cold | extracted | met |
+| phase margin, amplify | at least 60 deg | 91.5 deg | ss_hot | extracted | met |
+| phase margin, sample | at least 45 deg | 68.2 deg | ff_cold | extracted | met |
+| phase margin, CMFB | at least 45 deg | 72.8 deg | ff_cold | extracted | met |
+| phase margin, CMFB replica | at least 45 deg | 58.4 deg | ff_cold | extracted | met |
+| bias start-up after a 10 ns step | at most 2 µs | 0.092 µs | ss_hot | schematic | met |
+| DNL | below 0.5 LSB | 0.77 LSB | ff_cold sample 5 | model | missed; one ff_cold die gave no value |
+| SNDR at 1 MHz | at least 47 dB | 47.6 dB | ff_cold sample 5 | model | met on every die that ran |
+| SNDR, stretch | at least 48.5 dB | 47.6 dB | ff_cold sample 5 | model | printed, not met |
+| logic bench around the model | 0 failures | 0 | Icarus | RTL and model | met |
+| unknown outputs after reset | 0 | 0 | Icarus | RTL | met |
+| routing violations | 0 | 0 | sky130hd flow | logic layout | met |
+| setup slack, 5 % derate | at least 0 ns | 10.08 ns | fast corner | logic layout | met |
+| hold slack, 5 % derate | at least 0 ns | 0.26 ns | fast corner | logic layout | met |
+| DRC and LVS of the residue stage | clean, matched | clean, matched | | layout | met |
+
+The TRIM that each search ended at is given below; the model's is its own noiseless calibration of the same corner in the converter bench.
+
+| Corner | Transistors | Called for by the run's readings | Model | Model dies, 6 samples |
+|---|---|---|---|---|
+| tt | 16 | 18 | 16 | 12 to 16 |
+| ss_cold | 22 | 21 | 19 | 15 to 18 |
+| ss_hot | 18 | 19 | 17 | 12 to 16 |
+| ff_cold | 15 | 15 | 14 | 2 to 15, one die with no value |
 
 ## 6. Curves
 
-The plots below are made by `make datasheet-plots` (scripts/datasheet_plots.py) from the run folders of the CI run named in section 5, and by `make layout-png` from the built layout.
+The plots below are made by `make datasheet-plots` (scripts/datasheet_plots.py) from the run folders of the CI run named in section 5, and by `make layout-png` and `make flow-png` from the built layouts. The DNL and spectrum plots are not made yet.
 
-PLOTS
+The residue stage's response to a full-scale step, extracted, at ss_cold, is shown below. The dashed line is the 0.2 % band.
+
+![residue settling](astep_residue_settling.png)
+
+The TRIM that the search found at each corner, beside the code that the residue and threshold-24 taps of the same run call for, is shown below. The dashed line is code 16.
+
+![TRIM against corner](astep_trim_corners.png)
+
+The drawn residue stage (53 929 µm²) and the logic after the OpenROAD flow are shown below.
+
+![residue stage layout](astep_residue_layout.png)
+
+![logic layout](astep_logic_layout.png)
 
 ## 7. Unmet
 
-UNMET
+The figures below are not met, and each stands in signoff/pending with its reason.
+
+- Fine-comparator offset reaches 19.3 mV at 3 sigma against 12 mV. The latch and its done gate add as much as the input pairs, and four attempts did not reach the limit.
+- DNL reaches 0.77 LSB on one ff_cold die, whose search ended at TRIM 2, near the bottom of the trim range, and the characterisation of another ff_cold die stops because one comparator's trip point leaves its bisection window.
+- The residue common mode less the fine ladder's middle tap at the search decisions differs from its value in conversion by up to 4.6 mV against 0.5 mV, and is 1.8 mV to 2.7 mV at a residue near 0 against 1 mV, because the middle tap is still moving at each decision.
+- The model's TRIM is 3 codes below the transistors' at ss_cold.
+- The model bench takes 2.0 to 5.6 CPU minutes a die against 1.5, and the converter at ff_cold takes 19.9 CPU minutes with its model run against 16.
+- The model's noise figures are taken from the noise bench's printed figures rather than simulated in the die's session.
+- No planted circuit fault moves a figure of the model yet, and the DNL and spectrum plots are not made.
