@@ -216,8 +216,10 @@ figure not met, which stands in signoff/pending.
        transistors'.
      - Covered in part: cal_search. The converter bench runs the model of
        its corner without noise on its levels and prints model_error_lsb
-       and model_trim_code beside trim_code; model_agreement stays
-       listed until that has run at every corner.
+       and model_trim_code beside trim_code. model_agreement is met at
+       every corner in the CI run of 2026-12-24; the two TRIMs agree
+       within one code except at ss_cold (19 against 22), listed as
+       trim_agreement.
    * - FC6
      - The residue netlist repeated one unit sixteen times.
      - costs the layout and LVS
@@ -253,8 +255,8 @@ figure not met, which stands in signoff/pending.
      - A noisy model cannot agree with a noiseless transient on TRIM.
      - makes the TRIM check flaky
      - The model calibrates without noise for that comparison.
-     - Covered by the converter bench's model run; model_agreement stays
-       listed until it has run at every corner.
+     - Covered by the converter bench's model run at every corner; the
+       TRIMs differ by 3 codes at ss_cold, listed as trim_agreement.
    * - F2
      - Found in the first extraction: clocked wires coupled 13 fF onto the
        floating CMFB nodes CMX, SENSE and REP, which put the residue
