@@ -1,0 +1,129 @@
+# astep datasheet
+
+## 1. Design
+
+astep is a fully differential 8-bit, 5 MS/s two-step flash ADC on SKY130 that calibrates its inter-stage gain at power-up. It digitises the monitor channels of an optical transceiver. Full scale is 1.6 V differential around 0.9 V, so one LSB is 6.25 mV.
+
+The input is sampled through transmission gates, whose NMOS sides are bootstrapped, onto the capacitor array of the residue stage. On the same edge a 4-bit coarse flash compares the live input with the taps of a res_high_po ladder. The residue stage subtracts the coarse estimate and amplifies the rest by 8 around a two-stage Miller OTA with switched-capacitor common-mode feedback. A 5-bit fine flash with one bit of redundancy resolves the residue over 200 mV of input, so coarse errors up to ±50 mV are corrected. Every comparator is a differential-difference StrongARM latch with no preamplifier. At power-up the logic trims the span of the fine ladder to the gain of the residue stage in a five-step binary search.
+
+```
+  VINP VINN          VREFP VREFN VCM                          CLK  RST_N
+    |    |              |     |    |                            |     |
+    +----+--[ residue stage x8 ]----------+--[ fine flash 31 ]---+     |
+    |       16 units and Cf = 2 units      |   fine ladder with   |     |
+    |       input TGs, bootstrapped NMOS,  |   5-bit end trims    | FINE|
+    |       OTA auto-zeroed, replica CMFB  |        ^ TRIM        v     v
+    +--[ coarse flash 15 ]-- COARSE ------>+--[ calibration logic, encoders,
+        coarse ladder                           correction adder ]--> D[7:0] VALID CAL_DONE
+```
+
+With k coarse comparators tripped and f fine ones, the residue and the output code are
+
+    r = 8 (VINP − VINN) − 0.4 (2k − 15)  V
+    D = min(255, max(0, 16k + f − 8))
+
+## 2. Ports
+
+The ports of the top level are given below.
+
+| Port | Direction | Level |
+|---|---|---|
+| VDD, VSS | supply | 1.71 V to 1.89 V |
+| VINP, VINN | analog input | 0.9 V ± 0.4 V each |
+| VREFP, VREFN, VCM | reference inputs | 1.30 V, 0.50 V, 0.90 V |
+| CLK | clock input | 5 MHz, 50 % duty cycle |
+| RST_N | reset input | asserts at once, releases through one flip-flop on a falling CLK edge |
+| D[7:0] | output | offset binary, 0 at −0.8 V |
+| VALID | output | high while D holds a calibrated conversion |
+| CAL_DONE | output | high once calibration has finished |
+
+## 3. Timing
+
+The input is sampled at each falling edge of CLK. The coarse decision is taken by the logic at the next rising edge, where the fine flash fires on the settled residue, and D is formed at the falling edge after that, one clock after the sample. The phases of one conversion are given below.
+
+| Event | Time |
+|---|---|
+| Sample phase | CLK high |
+| Input switches open, input sampled | 0.5 ns after CLK falls |
+| Coarse comparators fire | 1 ns after CLK falls |
+| Amplify phase | from 3 ns after CLK falls |
+| Residue settled to 0.2 % | within 70 ns of the amplify phase |
+| Fine comparators fire, COARSE taken | CLK rises |
+| D and VALID updated | next CLK fall |
+
+## 4. Power-up and calibration
+
+RST_N must be held low for at least 2 µs after VDD reaches 1.71 V, with CLK and the references running. During that time the logic holds CAL = 1 and TRIM = 16, and the residue stage's common-mode loop settles. From a 10 ns supply step it is within 0.25 mV of its final value by 1.8 µs at ss_hot, the slowest corner (schematic runs, note 'Residue common mode off the fine ladder and unsettled after reset').
+
+After RST_N rises, the first five conversions are the steps of the search. In calibration the residue stage samples VREFP and VREFN and forces a coarse count of 15, which gives a residue of 0.4 g at threshold 24 of the fine flash, where g is the stage's gain over 8. Each step keeps a bit of TRIM when comparator 24 trips. CAL falls after the fifth sample, CAL_DONE rises at the sixth falling edge of CLK, and VALID rises at the seventh with the first calibrated code. Taking RST_N low at any time restarts the search.
+
+The trim moves the fine ladder's span s = 32 R_f / (30 R_f + 2 R_end) in 32 steps from 0.906 to 1.003, with code 16 at 0.953, the typical gain of the extracted residue stage.
+
+## 5. Performance
+
+Every row of the specification and of the project is given below with its worst figure over the corners and samples it is judged at. All figures come from the CI run of 2026-12-24 (`.ci/run` in a clean clone, commit "Pending: model rows as the model runs stand; datasheet draft"). "Extracted" means the residue stage was simulated from its layout extraction (capacitance only) with the other blocks as schematics; noise is an estimate from .noise plus kT/C.
+
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| DC levels at typical | at most 0.5 LSB | 0 LSB | tt | transistors, extracted | met |
+| DC levels at every corner | at most 1 LSB | 0 LSB | all four | transistors, extracted | met |
+| conversions to calibrate | at most 6 | 6 | all four | transistors, extracted | met |
+| wrong search decisions | 0 | 0 | all four | transistors, extracted | met |
+| power at 5 MS/s | at most 7 mW | 3.53 mW | tt | transistors, extracted | met |
+| model against transistors, DC levels | at most 1 LSB | 0 LSB | all four | model and transistors | met |
+| input-referred noise (estimate) | at most 1 mV rms | 0.47 mV | ff_cold | extracted | met |
+| fine-comparator offset, 3 sigma | within ±12 mV | 19.3 mV | ss_hot, 30 samples | schematic, mismatch | missed |
+| settling to 0.2 % | at most 70 ns | 37.8 ns | ss_cold | extracted | met |
+| phase margin, amplify | at least 60 deg | 91.5 deg | ss_hot | extracted | met |
+| phase margin, sample | at least 45 deg | 68.2 deg | ff_cold | extracted | met |
+| phase margin, CMFB | at least 45 deg | 72.8 deg | ff_cold | extracted | met |
+| phase margin, CMFB replica | at least 45 deg | 58.4 deg | ff_cold | extracted | met |
+| bias start-up after a 10 ns step | at most 2 µs | 0.092 µs | ss_hot | schematic | met |
+| DNL | below 0.5 LSB | 0.77 LSB | ff_cold sample 5 | model | missed; one ff_cold die gave no value |
+| SNDR at 1 MHz | at least 47 dB | 47.6 dB | ff_cold sample 5 | model | met on every die that ran |
+| SNDR, stretch | at least 48.5 dB | 47.6 dB | ff_cold sample 5 | model | printed, not met |
+| logic bench around the model | 0 failures | 0 | Icarus | RTL and model | met |
+| unknown outputs after reset | 0 | 0 | Icarus | RTL | met |
+| routing violations | 0 | 0 | sky130hd flow | logic layout | met |
+| setup slack, 5 % derate | at least 0 ns | 10.08 ns | fast corner | logic layout | met |
+| hold slack, 5 % derate | at least 0 ns | 0.26 ns | fast corner | logic layout | met |
+| DRC and LVS of the residue stage | clean, matched | clean, matched | | layout | met |
+
+The TRIM that each search ended at is given below; the model's is its own noiseless calibration of the same corner in the converter bench.
+
+| Corner | Transistors | Called for by the run's readings | Model | Model dies, 6 samples |
+|---|---|---|---|---|
+| tt | 16 | 18 | 16 | 12 to 16 |
+| ss_cold | 22 | 21 | 19 | 15 to 18 |
+| ss_hot | 18 | 19 | 17 | 12 to 16 |
+| ff_cold | 15 | 15 | 14 | 2 to 15, one die with no value |
+
+## 6. Curves
+
+The plots below are made by `make datasheet-plots` (scripts/datasheet_plots.py) from the run folders of the CI run named in section 5, and by `make layout-png` and `make flow-png` from the built layouts. The DNL and spectrum plots are not made yet.
+
+The residue stage's response to a full-scale step, extracted, at ss_cold, is shown below. The dashed line is the 0.2 % band.
+
+![residue settling](astep_residue_settling.png)
+
+The TRIM that the search found at each corner, beside the code that the residue and threshold-24 taps of the same run call for, is shown below. The dashed line is code 16.
+
+![TRIM against corner](astep_trim_corners.png)
+
+The drawn residue stage (53 929 µm²) and the logic after the OpenROAD flow are shown below.
+
+![residue stage layout](astep_residue_layout.png)
+
+![logic layout](astep_logic_layout.png)
+
+## 7. Unmet
+
+The figures below are not met, and each stands in signoff/pending with its reason.
+
+- Fine-comparator offset reaches 19.3 mV at 3 sigma against 12 mV. The latch and its done gate add as much as the input pairs, and four attempts did not reach the limit.
+- DNL reaches 0.77 LSB on one ff_cold die, whose search ended at TRIM 2, near the bottom of the trim range, and the characterisation of another ff_cold die stops because one comparator's trip point leaves its bisection window.
+- The residue common mode less the fine ladder's middle tap at the search decisions differs from its value in conversion by up to 4.6 mV against 0.5 mV, and is 1.8 mV to 2.7 mV at a residue near 0 against 1 mV, because the middle tap is still moving at each decision.
+- The model's TRIM is 3 codes below the transistors' at ss_cold.
+- The model bench takes 2.0 to 5.6 CPU minutes a die against 1.5, and the converter at ff_cold takes 19.9 CPU minutes with its model run against 16.
+- The model's noise figures are taken from the noise bench's printed figures rather than simulated in the die's session.
+- No planted circuit fault moves a figure of the model yet, and the DNL and spectrum plots are not made.
