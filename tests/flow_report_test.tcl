@@ -6,32 +6,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench flow_report.tcl]
 set cases [file join $root tests cases]
 
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
-
-proc check_error {name script pattern} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message]} {
-        if {[string match $pattern $message]} {
-            incr passed
-            return
-        }
-        puts "FAIL $name: wrong error: $message"
-    } else {
-        puts "FAIL $name: no error"
-    }
-    incr failed
-}
+source [file join $root tests check.tcl]
 
 proc case {name} { flow_report::read_file [file join $::cases $name] }
 proc slacks {name} { flow_report::corner_slacks [case $name] }
@@ -99,5 +74,4 @@ check "sequential cells" {[lindex [dict get $types {Sequential cell}] 0] == 24}
 check_error "no cell report" {flow_report::cell_types "Design area 3017 um^2 42% utilization."} "*no cell type report*"
 check_error "no area" {flow_report::design_area "Cell type report:"} "*no design area*"
 
-puts "flow_report: $passed passed, $failed failed"
-if {$failed > 0} { exit 1 }
+finish flow_report

@@ -6,34 +6,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench measure.tcl]
 set cases [file join $root tests cases]
 
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
-
-proc check_error {name script pattern} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message]} {
-        if {[string match $pattern $message]} {
-            incr passed
-            return
-        }
-        puts "FAIL $name: wrong error: $message"
-    } else {
-        puts "FAIL $name: no error"
-    }
-    incr failed
-}
-
-proc near {a b tolerance} { expr {abs($a - $b) <= $tolerance} }
+source [file join $root tests check.tcl]
 
 # ----------------------------------------------------------------------
 # Known waveform
@@ -112,5 +85,4 @@ check_error "no header" {measure::read_table [file join $cases wave_noheader.dat
 check_error "time backwards" {measure::read_table [file join $cases wave_backwards.dat]} "*backwards*"
 check_error "missing column" {measure::column $table vout} "*no column*"
 
-puts "measure: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish measure

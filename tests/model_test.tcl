@@ -7,34 +7,7 @@ source [file join $root bench measure.tcl]
 source [file join $root bench model_run.tcl]
 set cases [file join $root tests cases]
 
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
-
-proc check_error {name script pattern} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message]} {
-        if {[string match $pattern $message]} {
-            incr passed
-            return
-        }
-        puts "FAIL $name: wrong error: $message"
-    } else {
-        puts "FAIL $name: no error"
-    }
-    incr failed
-}
-
-proc near {a b tolerance} { expr {abs($a - $b) <= $tolerance} }
+source [file join $root tests check.tcl]
 
 # Ideal 8-bit quantiser over +-0.8 V.
 set lsb [expr {1.6 / 256}]
@@ -138,5 +111,4 @@ check_error "no parameter file" {
     model_run::run $image $folder absent [file join $cases no_such.par] [model_run::levels {0.0}] 1 1 200e-9
 } "*vvp failed*"
 
-puts "model: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish model
