@@ -156,11 +156,9 @@ proc model_die::unit_error {residue} {
     set units [dict get $residue units]
     set mean 0.0
     foreach q $units { set mean [expr {$mean + $q / [llength $units]}] }
-    set worst 0.0
-    foreach q $units {
-        if {abs($q - $mean) > abs($worst)} { set worst [expr {$q - $mean}] }
-    }
-    return $worst
+    set deviations {}
+    foreach q $units { lappend deviations [expr {$q - $mean}] }
+    return [measure::worst_abs $deviations]
 }
 
 proc model_die::worst_fine_offset {offsets} {

@@ -91,7 +91,7 @@ module tb_logic_model;
     // falling edge is read after the next falling edge.
     task automatic ramp();
         real level, held;
-        int  worst, miss;
+        int  worst, miss, error;
         worst = 0;
         miss = 0;
         level = -0.82;
@@ -103,11 +103,12 @@ module tb_logic_model;
             drive(level);
             @(negedge clk);
             #1.0;
-            if ($isunknown(d) || (d > ideal_code(held) ? d - ideal_code(held) : ideal_code(held) - d) > 1) begin
+            error = (d > ideal_code(held)) ? d - ideal_code(held) : ideal_code(held) - d;
+            if ($isunknown(d) || error > 1) begin
                 miss++;
                 if (miss <= 5) $display("FAIL ramp: D %0d at %.5f V, ideal %0d", d, held, ideal_code(held));
-            end else if ((d > ideal_code(held) ? d - ideal_code(held) : ideal_code(held) - d) > worst)
-                worst = (d > ideal_code(held) ? d - ideal_code(held) : ideal_code(held) - d);
+            end else if (error > worst)
+                worst = error;
             check("ramp: VALID", valid, 1);
             held = level;
         end
