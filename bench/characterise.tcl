@@ -21,8 +21,8 @@ namespace eval characterise {
     variable coarse_window 0.04
     variable steps         6
     variable shift_mv      10
-    variable shift_window  0.02
-    variable shift_steps   5
+    variable shift_window  0.03
+    variable shift_steps   6
 
     # Comparators a circuit. The kit's per-instance models make the set-up
     # of one circuit grow with the square of its devices.
@@ -364,8 +364,10 @@ proc characterise::member_wiring {member} {
 # Direction in which the trip point of fine comparator i moves when the
 # residue common mode rises: down where RESP meets the higher reference,
 # up where RESN does. Comparator 16 moves down too. The window of the
-# shifted pass is centred on a shift of 1.2 mV a mV; the outer
-# comparators move by up to 2.8 mV a mV at ff_cold.
+# shifted pass is centred on a shift of 1.2 mV a mV; bisected, the
+# outer comparators move by up to 3.2 mV a mV at ff_cold, more than the
+# 2 of a single pair, because each decision follows the one before
+# within about 2 mV.
 proc characterise::shift_sign {i} {
     return [expr {$i >= 16 ? 1.2 : -1.2}]
 }
