@@ -104,8 +104,8 @@ figure not met, which stands in signoff/pending.
      - The converter bench uses KLU, device bypass and a 4 ns maximum
        step. The model bench characterises a die in one ngspice session
        and bisects the comparators in one transient a circuit; a die
-       takes 2.2 CPU minutes against 1.5 (note 'Model bench over its CPU
-       budget'), listed as model_cpu.
+       takes 2.0 to 3.0 CPU minutes, 4.7 to 5.8 at ff_cold, against 1.5
+       (note 'Model bench over its CPU budget'), listed as model_cpu.
      - Covered: the converter bench prints ngspice's CPU time. In the CI
        run of 2026-12-24 the longest corner, ff_cold, took 9.96 minutes
        against 16, and the whole CI 614 s on 8 cores against 30 minutes;

@@ -81,6 +81,8 @@ The bias reaches 5 % of its final current before the supply crosses 1.71 V, so t
 
 TRIM ends at 0 at three corners because the search decisions are moved by the residue common mode; cal_search counts them. The eight DC levels still give their codes because the error stays below the fine redundancy.
 
+The model bench, its dnl and sndr rows and the converter's model_agreement row were run outside CI after this run; 'astep real-number model' gives their figures by corner. In short, dnl is met at tt, ss_cold and ss_hot (worst 0.47 LSB) and missed at ff_cold (0.77 LSB on one die of six, where comparator 24 is 10.9 mV off), sndr is at least 47.59 dB on every die, and the model agreed with the transistors on every code and on TRIM at tt.
+
 ## 3. Run time
 
 The time of each bench in the same CI run is given below, each run on one core. The converter figure is ngspice's user and system CPU time as the bench prints it; the others are wall time, taken as the span between the first and last file that each run wrote, summed over its corners or samples.
@@ -94,6 +96,8 @@ The time of each bench in the same CI run is given below, each run on one core. 
 | noise | 4 corners | 0.2 min | 4 s |
 | startup | 4 corners | under 0.1 min | under 1 s |
 | logic | 1 | under 0.1 min | under 1 s |
+
+The model bench, run outside CI, takes 2.0 to 3.0 CPU minutes a die at tt, ss_cold and ss_hot and 4.7 to 5.8 minutes at ff_cold, so its 24 dies take about 75 CPU minutes (note 'Model bench over its CPU budget'). The converter bench's own model run adds 2.2 minutes at tt.
 
 The whole of `.ci/run`, package installation included, took 614 s of wall time on 8 cores. Each converter corner stays under 16 minutes on one core; at −40 °C it needs about 1.6 times the Newton iterations of 27 °C (note 'Converter run over its CPU budget').
 
@@ -110,7 +114,8 @@ The tools are ngspice, Icarus Verilog, Yosys, tclsh, GNU time and `signoff`, wit
 | `make` | the whole converter at tt, printing its levels, codes, search steps and trim |
 | `make check` | builds the logic, runs the project's own tests, `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `.ci/run` | installs make, tcl, patch and time, then runs `make check` |
+| `signoff sim signoff/astep.toml model --corner tt --samples 2` | characterises two dies at tt and runs the model on each |
 
 ## 6. Documents
 
-The review 'astep architecture review' gives each case found in the plan, its fix and the run that covers it. Each design failure met on the way has a short note under doc/failures, with its cause and fix.
+The review 'astep architecture review' gives each case found in the plan, its fix and the run that covers it. 'astep real-number model' gives the model's equations, its parameter file, how the model bench characterises a die, and its results. Each design failure met on the way has a short note under doc/failures, with its cause and fix.

@@ -53,21 +53,21 @@ The model then calibrates itself with noise and converts a ramp of 64 samples a 
 
 ## 4. Results
 
-The table below gives the range over six dies (samples 1 to 6) at each corner, from `signoff sim signoff/astep.toml model --corner tt,ss_cold,ss_hot --samples 6` on the extracted residue stage and the schematic comparators and ladders. These three corners ran before the common-mode window of the bisection was widened for ff_cold, and every shift they measured lies inside both windows. The TRIM without noise equals the code that the die's gain, calibration residue and threshold-24 readings call for on every die.
+The table below gives the range over six dies (samples 1 to 6) at each corner, from `signoff sim signoff/astep.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 6` on the extracted residue stage and the schematic comparators and ladders. The TRIM without noise equals the code that the die's gain, calibration residue and threshold-24 readings call for on every die.
 
 | Corner | DNL (LSB) | DNL without noise (LSB) | SNDR (dB) | TRIM | TRIM without noise | CPU a die (min) |
 |---|---|---|---|---|---|---|
-| tt | 0.17 to 0.42 | 0.16 to 0.33 | 48.76 to 49.48 | 12 to 16 | 12 to 16 | 2.25 to 2.85 |
-| ss_cold | 0.27 to 0.47 | 0.19 to 0.31 | 49.05 to 49.52 | 15 to 18 | 14 to 20 | 2.18 to 2.55 |
-| ss_hot | 0.24 to 0.44 | 0.22 to 0.36 | 48.98 to 49.35 | 12 to 16 | 13 to 17 | 2.05 to 2.32 |
-| ff_cold | FF_DNL | FF_STATIC | FF_SNDR | FF_TRIM | FF_QUIET | FF_CPU |
+| tt | 0.17 to 0.42 | 0.16 to 0.33 | 48.78 to 49.48 | 12 to 16 | 12 to 16 | 2.03 to 2.87 |
+| ss_cold | 0.25 to 0.47 | 0.19 to 0.33 | 49.04 to 49.52 | 15 to 18 | 14 to 20 | 2.40 to 3.02 |
+| ss_hot | 0.24 to 0.44 | 0.22 to 0.36 | 48.95 to 49.35 | 12 to 16 | 13 to 17 | 2.47 to 2.93 |
+| ff_cold | 0.33 to 0.77 | 0.31 to 0.61 | 47.59 to 49.19 | 2 to 18 | 4 to 19 | 4.68 to 5.80 |
 
-The worst codes sit where a coarse boundary lands, and each die prints the terms of that code. The noisy search ends up to 3 codes from its noiseless result (ss_cold, sample 2: 15 against 18), because the residue noise at a search decision is about 3 mV rms against a trim step of 1.25 mV; that span term reaches 0.22 LSB. The offset term reaches 0.38 LSB (ss_hot, sample 3), where the boundary lands between fine comparators other than 24 and 9. At ff_cold, sample 5, comparator 24 is 10.9 mV off, so calibration narrows the span by that amount and the boundary codes lose 0.67 LSB.
+The worst codes sit where a coarse boundary lands, and each die prints the terms of that code. The noisy search ends up to 3 codes from its noiseless result (ss_cold, sample 2: 15 against 18), because the residue noise at a search decision is about 3 mV rms against a trim step of 1.25 mV; that span term reaches 0.22 LSB. The offset term reaches 0.39 LSB (ss_hot, sample 3), where the boundary lands between fine comparators other than 24 and 9. At ff_cold, sample 5, comparator 24 is 10.9 mV off, so calibration narrows the span by that amount and the boundary codes lose 0.67 LSB.
 
-The common mode of the residue less F0 in calibration is within 0.1 mV of its value at +0.4 V of residue on every die, and lies between -3.4 mV and +0.6 mV.
+The common mode of the residue less F0 in calibration is within 0.11 mV of its value at +0.4 V of residue on every die, and lies between -3.4 mV and +0.6 mV.
 
 In the converter bench at tt the model, run without noise on the converter's eight levels, gave every code of the transistors (model_error_lsb = 0) and TRIM 16, the TRIM of the transistors' own search.
 
 ## 5. Limits
 
-A comparator decision within about 2 mV of its trip point follows the decision before it, so each bisected trip point is uncertain by about ±2 mV at the residue (note 'Fine comparator decisions depend on the one before'). The unit charges come from one reading a count, so a unit's error includes the residue noise of the simulator, about 0.3 mV at the residue.
+A comparator decision within about 2 mV of its trip point follows the decision before it, so each bisected trip point is uncertain by about ±2 mV at the residue (note 'Fine comparator decisions depend on the one before'). For the same reason the shift with common mode, the difference of two bisections, is uncertain by about ±0.4 mV a mV, and some outer comparators read up to 3.2 mV a mV where a single pair gives 2. The unit charges come from one reading a count, so a unit's error includes the residue noise of the simulator, about 0.3 mV at the residue.
