@@ -214,10 +214,9 @@ figure not met, which stands in signoff/pending.
      - The model is to run its own calibration on the block figures and
        the converter's levels, noiseless, and compare its TRIM with the
        transistors'.
-     - Covered in part: cal_search. The converter bench runs the model of
-       its corner without noise on its levels and prints model_error_lsb
-       and model_trim_code beside trim_code; model_agreement stays
-       listed until that has run at every corner.
+     - Covered: cal_search, and model_agreement at every corner (0 LSB).
+       The model's TRIM is within one code of the transistors' except at
+       ss_cold, 19 against 22, listed as model_trim.
    * - FC6
      - The residue netlist repeated one unit sixteen times.
      - costs the layout and LVS
@@ -253,8 +252,8 @@ figure not met, which stands in signoff/pending.
      - A noisy model cannot agree with a noiseless transient on TRIM.
      - makes the TRIM check flaky
      - The model calibrates without noise for that comparison.
-     - Covered by the converter bench's model run; model_agreement stays
-       listed until it has run at every corner.
+     - Covered by the converter bench's model run at every corner; the
+       TRIM differs by 3 codes at ss_cold, listed as model_trim.
    * - F2
      - Found in the first extraction: clocked wires coupled 13 fF onto the
        floating CMFB nodes CMX, SENSE and REP, which put the residue

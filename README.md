@@ -81,7 +81,7 @@ The bias reaches 5 % of its final current before the supply crosses 1.71 V, so t
 
 TRIM ends at 0 at three corners because the search decisions are moved by the residue common mode; cal_search counts them. The eight DC levels still give their codes because the error stays below the fine redundancy.
 
-The model bench, its dnl and sndr rows and the converter's model_agreement row were run outside CI after this run; 'astep real-number model' gives their figures by corner. In short, dnl is met at tt, ss_cold and ss_hot (worst 0.47 LSB) and missed at ff_cold (0.77 LSB on one die of six, where comparator 24 is 10.9 mV off), sndr is at least 47.59 dB on every die, and the model agreed with the transistors on every code and on TRIM at tt.
+The model bench, its dnl and sndr rows and the converter's model_agreement row were run outside CI after this run; 'astep real-number model' gives their figures by corner. In short, dnl is met at tt, ss_cold and ss_hot (worst 0.47 LSB) and missed at ff_cold (0.77 LSB on one die of six, where comparator 24 is 10.9 mV off), sndr is at least 47.59 dB on every die, and the model gave every code of the transistors at all four corners, with TRIM within one code of theirs except at ss_cold (19 against 22).
 
 ## 3. Run time
 
@@ -97,7 +97,7 @@ The time of each bench in the same CI run is given below, each run on one core. 
 | startup | 4 corners | under 0.1 min | under 1 s |
 | logic | 1 | under 0.1 min | under 1 s |
 
-The model bench, run outside CI, takes 2.0 to 3.0 CPU minutes a die at tt, ss_cold and ss_hot and 4.7 to 5.8 minutes at ff_cold, so its 24 dies take about 75 CPU minutes (note 'Model bench over its CPU budget'). The converter bench's own model run adds 2.2 minutes at tt.
+The model bench, run outside CI, takes 2.0 to 3.0 CPU minutes a die at tt, ss_cold and ss_hot and 4.7 to 5.8 minutes at ff_cold, so its 24 dies take about 75 CPU minutes (note 'Model bench over its CPU budget'). The converter bench's own model run adds 2.2 to 5.2 minutes a corner, which takes ff_cold to 17.8 minutes against 16.
 
 The whole of `.ci/run`, package installation included, took 614 s of wall time on 8 cores. Each converter corner stays under 16 minutes on one core; at −40 °C it needs about 1.6 times the Newton iterations of 27 °C (note 'Converter run over its CPU budget').
 

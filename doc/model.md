@@ -66,7 +66,16 @@ The worst codes sit where a coarse boundary lands, and each die prints the terms
 
 The common mode of the residue less F0 in calibration is within 0.11 mV of its value at +0.4 V of residue on every die, and lies between -3.4 mV and +0.6 mV.
 
-In the converter bench at tt the model, run without noise on the converter's eight levels, gave every code of the transistors (model_error_lsb = 0) and TRIM 16, the TRIM of the transistors' own search.
+The converter bench runs the model of its corner without noise on its eight levels. The table below compares it with the transistors.
+
+| Corner | model_error_lsb | Model TRIM | Transistor TRIM |
+|---|---|---|---|
+| tt | 0 | 16 | 16 |
+| ss_cold | 0 | 19 | 22 |
+| ss_hot | 0 | 17 | 18 |
+| ff_cold | 0 | 14 | 15 |
+
+At ss_cold the TRIM differs by 3 codes, because the model bisects comparator 24 on a ladder loaded by eight comparators and not by the whole flash (note 'Model TRIM three codes below the transistors' at ss_cold').
 
 ## 5. Limits
 
