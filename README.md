@@ -90,6 +90,8 @@ The converter bench in the same run gave the figures below. TRIM is the code the
 
 The search works at every corner, and code 16 sits at the typical corner. The model's own noiseless calibration agrees within one code except at ss_cold, 3 codes below (trim_agreement in signoff/pending). The common mode at the decisions is not yet within its limits (±0.5 mV against δ at +0.4 V, ±1 mV at 0): the fine ladder's middle tap is still moving at each decision, and signoff/pending lists it as common_mode_at_decision. The residue bench alone holds δ within 0.12 mV at ss_cold and ss_hot. The corner crossings are recorded in 'astep corner crossings'.
 
+The model bench, its dnl and sndr rows and the converter's model_agreement row were run outside CI after this run; 'astep real-number model' gives their figures by corner. In short, dnl is met at tt, ss_cold and ss_hot (worst 0.47 LSB) and missed at ff_cold (0.77 LSB on one die of six, where comparator 24 is 10.9 mV off), sndr is at least 47.59 dB on every die, and the model gave every code of the transistors at all four corners, with TRIM within one code of theirs except at ss_cold (19 against 22).
+
 ## 3. Run time
 
 The time of each bench in the same CI run is given below, each run on one core. The converter figure is ngspice's user and system CPU time as the bench prints it; the others are wall time, taken as the span between the first and last file that each run wrote, summed over its corners or samples.
@@ -107,7 +109,13 @@ The time of each bench in the same CI run is given below, each run on one core. 
 | startup, logic | 5 | under 0.2 min | |
 | faults miller_tenth and logic_adder_offset | 2 | 1.8 min | |
 
+<<<<<<< HEAD
 The whole of `.ci/run`, package installation included, took 34.4 min of wall time on 8 cores, over the aim of 30 minutes; a model run outside CI shared the machine for part of it. The converter at ff_cold used 14.8 CPU minutes in ngspice and 5.1 more in its model run against 16 minutes a corner, and the model bench 2.0 to 5.6 CPU minutes a die against 1.5; both are listed in signoff/pending.
+=======
+The model bench, run outside CI, takes 2.0 to 3.0 CPU minutes a die at tt, ss_cold and ss_hot and 4.7 to 5.8 minutes at ff_cold, so its 24 dies take about 75 CPU minutes (note 'Model bench over its CPU budget'). The converter bench's own model run adds 2.2 to 5.2 minutes a corner, which takes ff_cold to 17.8 minutes against 16.
+
+The whole of `.ci/run`, package installation included, took 614 s of wall time on 8 cores. Each converter corner stays under 16 minutes on one core; at −40 °C it needs about 1.6 times the Newton iterations of 27 °C (note 'Converter run over its CPU budget').
+>>>>>>> model
 
 ## 4. Layout
 
@@ -133,7 +141,12 @@ The tools are ngspice, Icarus Verilog, Yosys, tclsh, GNU time, Magic, Netgen, KL
 | `make crossings` | runs block benches at the corner crossings of bench/crossings.toml, outside CI |
 | `make check` | builds the logic and the layout, runs the project's own tests, `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `.ci/run` | installs make, tcl, patch and time, then runs `make check` |
+| `signoff sim signoff/astep.toml model --corner tt --samples 2` | characterises two dies at tt and runs the model on each |
 
 ## 7. Documents
 
+<<<<<<< HEAD
 The review 'astep architecture review' gives each case found in the plan, its fix and the run that covers it. 'astep corner crossings' records the block benches at the corners that CI leaves out. 'astep datasheet' gives the converter's ports, timing, power-up and every figure; 'astep real-number model' and 'astep_logic in the OpenROAD flow' describe the model and the OpenROAD flow. Each design failure met on the way has a short note under doc/failures, with its cause and fix.
+=======
+The review 'astep architecture review' gives each case found in the plan, its fix and the run that covers it. 'astep real-number model' gives the model's equations, its parameter file, how the model bench characterises a die, and its results. Each design failure met on the way has a short note under doc/failures, with its cause and fix.
+>>>>>>> model
