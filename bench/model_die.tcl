@@ -67,9 +67,9 @@ proc model_die::tap {results code m} {
     return [lindex [dict get $results tap [list $code $m]] 0]
 }
 
-# Threshold of fine comparator i at a trim code and common mode.
-proc model_die::threshold {results i code cm} {
-    set offsets [fine_offsets $results]
+# Threshold of fine comparator i at a trim code and common mode; offsets
+# from fine_offsets.
+proc model_die::threshold {results offsets i code cm} {
     set m [expr {abs($i - 16)}]
     set sign [expr {$i > 16 ? 1 : ($i < 16 ? -1 : 0)}]
     return [expr {$sign * [tap $results $code $m] + [dict get $offsets $i offset] + [dict get $offsets $i shift] * $cm}]
@@ -80,8 +80,9 @@ proc model_die::threshold {results i code cm} {
 proc model_die::trim_expected {residue results} {
     set expected 0
     set cm [dict get $residue cm_cal]
+    set offsets [fine_offsets $results]
     for {set code 1} {$code < 32} {incr code} {
-        if {[threshold $results 24 $code $cm] < [dict get $residue cal_residue]} { set expected $code }
+        if {[threshold $results $offsets 24 $code $cm] < [dict get $residue cal_residue]} { set expected $code }
     }
     return $expected
 }
@@ -108,6 +109,7 @@ proc model_die::residue_at {residue v k} {
 
 proc model_die::boundary {residue results trim} {
     set gain [dict get $residue gain]
+    set offsets [fine_offsets $results]
     set steps {}
     foreach charge [dict get $residue units] { lappend steps [expr {2.0 * $gain * $charge}] }
     set mean 0.0
@@ -123,11 +125,11 @@ proc model_die::boundary {residue results trim} {
         set r [residue_at $residue $switch $k]
         set f 0
         for {set i 1} {$i <= 31} {incr i} {
-            if {[threshold $results $i $trim [common_mode $residue $r]] < $r} { set f $i }
+            if {[threshold $results $offsets $i $trim [common_mode $residue $r]] < $r} { set f $i }
         }
         if {$f < 16 || $f > 31} { continue }
-        set low [threshold $results $f $trim [common_mode $residue [tap_residue $results $f $trim]]]
-        set high [threshold $results [expr {$f - 15}] $trim [common_mode $residue [tap_residue $results [expr {$f - 15}] $trim]]]
+        set low [threshold $results $offsets $f $trim [common_mode $residue [tap_residue $results $f $trim]]]
+        set high [threshold $results $offsets [expr {$f - 15}] $trim [common_mode $residue [tap_residue $results [expr {$f - 15}] $trim]]]
         set taps [expr {[tap_residue $results $f $trim] - [tap_residue $results [expr {$f - 15}] $trim]}]
         set b [lindex $steps $k]
         set unit [expr {($b - $mean) / $step}]
@@ -139,7 +141,7 @@ proc model_die::boundary {residue results trim} {
                            code [expr {16 * $k + $f - 8}]]
         }
     }
-    set cal_error [expr {[threshold $results 24 $trim [dict get $residue cm_cal]] - [dict get $residue cal_residue]}]
+    set cal_error [expr {[threshold $results $offsets 24 $trim [dict get $residue cm_cal]] - [dict get $residue cal_residue]}]
     dict set worst cal_error $cal_error
     dict set worst worst [expr {abs([dict get $worst dnl])}]
     return $worst

@@ -74,7 +74,7 @@ proc write_die {path gain coarse_error} {
 # ----------------------------------------------------------------------
 
 set standin [file join $build tb_astep_logic.vvp]
-exec iverilog -g2012 -Wall -o $standin \
+exec iverilog -g2012 -Wall -I [file join $root tests logic] -o $standin \
     [file join $root rtl astep_logic.sv] \
     [file join $root tests logic tb_astep_logic.sv] >@ stdout 2>@ stderr
 set figures [run_image $standin]
@@ -82,7 +82,7 @@ set reset_unknown [figure $figures reset_unknown $standin]
 set standin_failures [figure $figures standin_failures $standin]
 
 set model [file join $build tb_logic_model.vvp]
-exec iverilog -g2012 -Wall -o $model \
+exec iverilog -g2012 -Wall -I [file join $root tests logic] -o $model \
     [file join $root rtl astep_logic.sv] \
     [file join $root model astep_frontend.sv] \
     [file join $root model astep_model.sv] \

@@ -106,12 +106,7 @@ module tb_astep_logic;
     // Checks
     // ------------------------------------------------------------------
 
-    task automatic check(input string what, input int got, input int want);
-        if (got !== want) begin
-            failures++;
-            $display("FAIL %s: got %0d, expected %0d at %0t", what, got, want, $time);
-        end
-    endtask
+    `include "check.svh"
 
     task automatic count_unknown();
         logic [15:0] outputs;

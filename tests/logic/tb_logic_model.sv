@@ -39,12 +39,7 @@ module tb_logic_model;
 
     always #(PERIOD / 2.0) clk = ~clk;
 
-    task automatic check(input string what, input int got, input int want);
-        if (got !== want) begin
-            failures++;
-            $display("FAIL %s: got %0d, expected %0d at %0t", what, got, want, $time);
-        end
-    endtask
+    `include "check.svh"
 
     task automatic drive(input real v);
         vinp = 0.9 + v / 2.0;
