@@ -245,8 +245,8 @@ proc measure::dnl {codes low high} {
     return $result
 }
 
-# In-place radix-2 transform of real samples; returns {re im} lists.
-proc measure::fft {samples} {
+# In-place radix-2 transform of real samples less offset; returns {re im}.
+proc measure::fft {samples {offset 0.0}} {
     set size [llength $samples]
     if {$size < 2 || ($size & ($size - 1)) != 0} { error "measure: FFT length $size is not a power of 2" }
     set bits 0
@@ -260,7 +260,7 @@ proc measure::fft {samples} {
         }
         set value [lindex $samples $n]
         if {![string is double -strict $value]} { error "measure: sample '$value' is not a number" }
-        lset re $reversed [expr {double($value)}]
+        lset re $reversed [expr {double($value) - $offset}]
     }
     set pi [expr {acos(-1.0)}]
     for {set span 2} {$span <= $size} {set span [expr {$span * 2}]} {
@@ -287,13 +287,42 @@ proc measure::fft {samples} {
     return [list $re $im]
 }
 
+# Power of each bin 0 to N/2, one-sided: a sine of amplitude A in a bin
+# between gives A^2/2, a constant d gives d^2 in bin 0.
+proc measure::powers {samples {offset 0.0}} {
+    set size [llength $samples]
+    lassign [fft $samples $offset] re im
+    set half [expr {$size / 2}]
+    set scale [expr {1.0 / (double($size) * $size)}]
+    set result {}
+    for {set k 0} {$k <= $half} {incr k} {
+        set power [expr {$scale * ([lindex $re $k] ** 2 + [lindex $im $k] ** 2)}]
+        if {$k > 0 && $k < $half} { set power [expr {2.0 * $power}] }
+        lappend result $power
+    }
+    return $result
+}
+
+# Spectrum in dBFS of bins 0 to N/2 of codes about middle, against a
+# full-scale sine of amplitude full. An empty bin reads -200 dBFS.
+proc measure::spectrum {samples middle full} {
+    if {![string is double -strict $middle] || ![string is double -strict $full] || $full <= 0} {
+        error "measure: spectrum needs a middle code and a full-scale amplitude, not '$middle $full'"
+    }
+    set reference [expr {$full * $full / 2.0}]
+    set result {}
+    foreach power [powers $samples $middle] {
+        lappend result [expr {$power > 0.0 ? 10.0 * log10($power / $reference) : -200.0}]
+    }
+    return $result
+}
+
 # SNDR in dB of a coherent sine in bin: its power over that of every
 # other bin up to Nyquist, DC left out. The signal must be the largest
 # bin, or the record is not the sine it claims to be.
 proc measure::sndr {samples bin} {
-    set size [llength $samples]
-    lassign [fft $samples] re im
-    set half [expr {$size / 2}]
+    set powers [powers $samples]
+    set half [expr {[llength $powers] - 1}]
     if {![string is integer -strict $bin] || $bin < 1 || $bin >= $half} {
         error "measure: signal bin '$bin' lies outside 1 to [expr {$half - 1}]"
     }
@@ -302,8 +331,7 @@ proc measure::sndr {samples bin} {
     set rest 0.0
     set top 0.0
     for {set k 1} {$k <= $half} {incr k} {
-        set power [expr {[lindex $re $k] ** 2 + [lindex $im $k] ** 2}]
-        if {$k < $half} { set power [expr {2.0 * $power}] }
+        set power [lindex $powers $k]
         if {$power > $top} {
             set top $power
             set largest $k

@@ -78,6 +78,24 @@ foreach value $dnl {
 }
 close $summary
 
+# Curves for the datasheet: codes about the middle, full scale 128 codes.
+set channel [open [file join $folder dnl.dat] w]
+puts $channel "code dnl_lsb"
+set code 1
+foreach value $dnl {
+    puts $channel [format "%d %+.5f" $code $value]
+    incr code
+}
+close $channel
+set channel [open [file join $folder spectrum.dat] w]
+puts $channel "bin dbfs"
+set k 0
+foreach value [measure::spectrum $sine_codes 127.5 128.0] {
+    puts $channel [format "%d %.3f" $k $value]
+    incr k
+}
+close $channel
+
 set ngspice_minutes [characterise::cpu_minutes $folder]
 set own_minutes [expr {([model_die::own_seconds] - $cpu_start) / 60.0}]
 set model_minutes [model_run::cpu_minutes]

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# model_test.tcl  known answers for DNL, SNDR and the model's inputs
+# model_test.tcl  known answers for DNL, SNDR, spectrum and the model's inputs
 # ----------------------------------------------------------------------
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -80,6 +80,30 @@ check_error "sine in the wrong bin" {measure::sndr [sine_codes $full 820 4096] 8
 check_error "signal bin beyond Nyquist" {measure::sndr [sine_codes $full 821 4096] 2048} "*outside*"
 check_error "FFT length not a power of 2" {measure::sndr [lrange [sine_codes $full 821 4096] 0 4094] 821} "*power of 2*"
 check_error "garbled sample" {measure::sndr [lreplace [sine_codes $full 821 4096] 5 5 abc] 821} "*not a number*"
+
+# ----------------------------------------------------------------------
+# Spectrum in dBFS
+# ----------------------------------------------------------------------
+
+# Half scale in bin 101, 1 % of full scale in bin 303, 16 codes at
+# Nyquist and 2 codes of offset, about the middle code 127.5.
+set record {}
+for {set n 0} {$n < 1024} {incr n} {
+    lappend record [expr {129.5 + 64.0 * sin(2.0 * $pi * 101 * $n / 1024 + 0.3) \
+                          + 1.28 * sin(2.0 * $pi * 303 * $n / 1024) + 16.0 * cos($pi * $n)}]
+}
+set spectrum [measure::spectrum $record 127.5 128.0]
+check "spectrum has bins 0 to N/2" {[llength $spectrum] == 513}
+check "half scale at -6.02 dBFS" {[near [lindex $spectrum 101] -6.0206 1e-4]}
+check "1 % of full scale at -40 dBFS" {[near [lindex $spectrum 303] -40.0 1e-4]}
+check "Nyquist bin not doubled" {[near [lindex $spectrum 512] -15.0515 1e-4]}
+check "offset from the middle in bin 0" {[near [lindex $spectrum 0] -33.1133 1e-4]}
+check "empty bin far down" {[lindex $spectrum 200] < -150}
+
+check_error "spectrum of nothing" {measure::spectrum {} 127.5 128.0} "*power of 2*"
+check_error "spectrum garbled sample" {measure::spectrum [lreplace $record 7 7 x] 127.5 128.0} "*not a number*"
+check_error "spectrum garbled full scale" {measure::spectrum $record 127.5 abc} "*full-scale*"
+check_error "spectrum zero full scale" {measure::spectrum $record 127.5 0} "*full-scale*"
 
 # ----------------------------------------------------------------------
 # Model with an ideal die, and its parameter file

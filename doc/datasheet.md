@@ -100,7 +100,7 @@ The TRIM that each search ended at is given below; the model's is its own noisel
 
 ## 6. Curves
 
-The plots below are made by `make datasheet-plots` (scripts/datasheet_plots.py) from the run folders of the CI run named in section 5, and by `make layout-png` and `make flow-png` from the built layouts. The DNL and spectrum plots are not made yet.
+The plots below are made by `make datasheet-plots` (scripts/datasheet_plots.py) and by `make layout-png` and `make flow-png` from the built layouts. The settling and TRIM plots come from the run folders of the CI run named in section 5. The DNL and spectrum plots, made by the same script with `dnl spectrum`, come from a model run of two dies at tt of 2026-12-24 (`signoff sim signoff/astep.toml model --corner tt --samples 2`, commit "Datasheet DNL and spectrum curves from the model bench"), so their die is not the worst die of section 5.
 
 The residue stage's response to a full-scale step, extracted, at ss_cold, is shown below. The dashed line is the 0.2 % band.
 
@@ -109,6 +109,14 @@ The residue stage's response to a full-scale step, extracted, at ss_cold, is sho
 The TRIM that the search found at each corner, beside the code that the residue and threshold-24 taps of the same run call for, is shown below. The dashed line is code 16.
 
 ![TRIM against corner](astep_trim_corners.png)
+
+The DNL of the model die with the worst DNL of that run, tt sample 2 (0.42 LSB at code 126, TRIM 15), is shown below. The dashed lines are the ±0.5 LSB limit.
+
+![DNL against code](astep_dnl.png)
+
+The spectrum of the same die's 4096-point sine in bin 821 (1.002 MHz) at full scale less half an LSB is shown below. Its SNDR is 49.1 dB.
+
+![spectrum at 1 MHz](astep_spectrum.png)
 
 The drawn residue stage (53 929 µm²) and the logic after the OpenROAD flow are shown below.
 
@@ -126,4 +134,4 @@ The figures below are not met, and each stands in signoff/pending with its reaso
 - The model's TRIM is 3 codes below the transistors' at ss_cold.
 - The model bench takes 2.0 to 5.6 CPU minutes a die against 1.5, and the converter at ff_cold takes 19.9 CPU minutes with its model run against 16.
 - The model's noise figures are taken from the noise bench's printed figures rather than simulated in the die's session.
-- No planted circuit fault moves a figure of the model yet, and the DNL and spectrum plots are not made.
+- No planted circuit fault moves a figure of the model yet.
