@@ -84,11 +84,22 @@ tests: rtl
 
 check: rtl tests layout signoff pending
 
+# The configurations run side by side, each to its own log, so the short
+# one fills the cores that the long one leaves idle at its end.
 signoff:
-	@set -e; for config in $(CONFIGS); do \
+	@mkdir -p build; rm -f build/signoff-*.log build/signoff-*.rc
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config > build/signoff-$$name.log 2>&1; \
+	      echo $$? > build/signoff-$$name.rc ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config; \
-	done
+	    cat build/signoff-$$name.log; \
+	    rc=$$(cat build/signoff-$$name.rc 2>/dev/null || echo missing); \
+	    [ "$$rc" = 0 ] || { echo "signoff run $$config exited with $$rc"; status=1; }; \
+	done; exit $$status
 
 pending:
 	@echo "== signoff/pending"

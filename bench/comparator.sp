@@ -67,11 +67,11 @@ let vcm0 = ($thrv + $thrn) / 2
 let thr_mv = thr * 1e3
 echo "threshold_mv = $&thr_mv"
 
-* bisection over +-40 mV around the threshold, 11 steps
+* bisection over +-40 mV around the threshold, 8 steps to 0.3 mV
 let lo = thr - 0.04
 let hi = thr + 0.04
 let n = 0
-while n < 11
+while n < 8
   let mid = (lo + hi) / 2
   let vp = vcm0 + mid / 2
   let vn = vcm0 - mid / 2
