@@ -33,6 +33,10 @@ namespace eval characterise {
     # 15 mV off), so one decision is thrown away.
     variable period 16e-9
     variable high   6e-9
+
+    # Noise bench, run as one more circuit of the session.
+    variable noise_deck bench/noise.sp
+    variable noise_records {noise_ktc_mv noise_sample_mv noise_amplify_mv}
 }
 
 # ----------------------------------------------------------------------
@@ -436,6 +440,56 @@ end
 }
 
 # ----------------------------------------------------------------------
+# Residue stage noise: the noise bench's own deck
+# ----------------------------------------------------------------------
+
+# The deck on the die's header and netlist, as signoff runs a deck: its
+# title, a seed of its own, the includes, then its text less its include
+# of the residue stage. Its .control section runs when the session
+# sources it and echoes the figures. .noise needs the default sparse
+# solver (KLU breaks it).
+proc characterise::noise_circuit {s path seed} {
+    variable root
+    variable noise_deck
+    set channel [open [file join $root $noise_deck]]
+    set lines [split [read $channel] \n]
+    close $channel
+    set body {}
+    set dropped 0
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\s*\.include\s+spice/} $line]} {
+            incr dropped
+            continue
+        }
+        lappend body $line
+    }
+    if {$dropped == 0} { error "characterise: $noise_deck has no include of the residue stage to drop" }
+    set channel [open $path w]
+    puts $channel [lindex $lines 0]
+    puts $channel ".option seed=$seed"
+    puts $channel ".include [dict get $s header]"
+    puts $channel ".include [dict get $s netlist]"
+    puts $channel [join $body \n]
+    close $channel
+}
+
+# rusage gives only wall time, so the shell copies ngspice's /proc stat
+# before and after the noise circuit. ngspice takes $PPID for one of its
+# own variables; ngspice is the parent of the shell, which is the parent
+# of the first cut.
+proc characterise::noise_control {} {
+    set stat {cut -d" " -f4 /proc/self/stat | xargs -I P cut -d" " -f4 /proc/P/stat | xargs -I P cat /proc/P/stat}
+    return "shell '$stat > noise_start.stat'
+echo \"astep noise start\"
+source noise.sp
+echo \"astep noise end\"
+destroy all
+remcirc
+shell '$stat > noise_end.stat'
+"
+}
+
+# ----------------------------------------------------------------------
 # Session
 # ----------------------------------------------------------------------
 
@@ -497,6 +551,9 @@ proc characterise::run {s} {
         incr index
     }
 
+    noise_circuit $s [file join $folder noise.sp] [expr {1000 * $seed + 2}]
+    append control [noise_control]
+
     append control "echo \"astep done\"\nquit 0\n"
 
     circuit_file $s [file join $folder characterise.sp] "astep die characterisation" {} $text $control
@@ -523,6 +580,28 @@ proc characterise::cpu_minutes {folder} {
     return [expr {($user + $system) / 60.0}]
 }
 
+# CPU minutes of the noise circuit within the session.
+proc characterise::noise_cpu_minutes {folder} {
+    set ticks {}
+    foreach name {noise_start.stat noise_end.stat} {
+        set path [file join $folder $name]
+        if {![file exists $path]} { error "characterise: no $path, the noise circuit's CPU time is unknown" }
+        set channel [open $path]
+        set stat [read $channel]
+        close $channel
+        if {![string match "* (ngspice) *" $stat]} { error "characterise: $path is not ngspice's stat" }
+        set fields [split [string trim [lindex [split $stat ")"] end]]]
+        set user [lindex $fields 11]
+        set system [lindex $fields 12]
+        if {![string is integer -strict $user] || ![string is integer -strict $system]} {
+            error "characterise: unparsed CPU time in $path"
+        }
+        lappend ticks [expr {$user + $system}]
+    }
+    lassign $ticks start end
+    return [expr {($end - $start) / 100.0 / 60.0}]
+}
+
 # ----------------------------------------------------------------------
 # Results of the session
 # ----------------------------------------------------------------------
@@ -531,6 +610,7 @@ proc characterise::cpu_minutes {folder} {
 # progress on the same stream, so a record may follow other text on its
 # line.
 proc characterise::results {log count} {
+    variable noise_records
     if {![file exists $log]} { error "characterise: no log $log" }
     set channel [open $log]
     set text [read $channel]
@@ -544,7 +624,8 @@ proc characterise::results {log count} {
             tap        "astep tap (\\d+) (\\d+) ($number)"                              3 \
             coarse_tap "astep coarse_tap (\\d+) ($number)"                              2 \
             fine       "astep comparator fine (\\d+) ($number) ($number) ($number)"     4 \
-            coarse     "astep comparator coarse (\\d+) ($number) ($number)"             3] {
+            coarse     "astep comparator coarse (\\d+) ($number) ($number)"             3 \
+            noise      "([join $noise_records |]) = ($number)"                        2] {
         set matches [regexp -all -inline $pattern $text]
         for {set n 0} {$n < [llength $matches]} {incr n [expr {$fields + 1}]} {
             set values [lrange $matches [expr {$n + 1}] [expr {$n + $fields}]]
@@ -559,13 +640,29 @@ proc characterise::results {log count} {
             dict set result $kind $key $values
         }
     }
-    set expected [dict create residue $count tap [expr {32 * 15}] coarse_tap 15 fine 31 coarse 15]
+    set expected [dict create residue $count tap [expr {32 * 15}] coarse_tap 15 fine 31 coarse 15 \
+                      noise [llength $noise_records]]
     dict for {kind want} $expected {
         set got [expr {[dict exists $result $kind] ? [dict size [dict get $result $kind]] : 0}]
         if {$got != $want} { error "characterise: $got $kind records in $log, not $want" }
     }
     check_windows $result
+    check_noise $result $text $log
     return $result
+}
+
+# Noise figures are positive, and the noise circuit ran on the sparse
+# solver.
+proc characterise::check_noise {result text log} {
+    dict for {name values} [dict get $result noise] {
+        if {[lindex $values 0] <= 0} { error "characterise: $name is [lindex $values 0] in $log" }
+    }
+    if {![regexp {astep noise start(.*)astep noise end} $text -> noise]} {
+        error "characterise: no noise circuit in $log"
+    }
+    if {[regexp {Using KLU} $noise] || ![regexp {Using SPARSE} $noise]} {
+        error "characterise: the noise circuit did not run on the sparse solver, see $log"
+    }
 }
 
 # A trip point at the edge of its window lies beyond it, and the bench

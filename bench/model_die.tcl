@@ -3,27 +3,22 @@
 # ----------------------------------------------------------------------
 
 namespace eval model_die {
-    # Input-referred noise of the residue stage from the noise bench on
-    # the extracted stage (kT/C, OTA noise held from the sample phase, OTA
-    # noise in the amplify phase), mV rms, by corner. The comparator term
-    # is the budget of the architecture, 0.1 mV at the input, so 0.8 mV at
-    # a fine comparator; no bench measures decision noise.
-    variable noise_mv {
-        tt      {ktc 0.1203 sample 0.4417 amplify 0.0891}
-        ss_cold {ktc 0.0972 sample 0.3404 amplify 0.0754}
-        ss_hot  {ktc 0.1204 sample 0.4191 amplify 0.0906}
-        ff_cold {ktc 0.1163 sample 0.4488 amplify 0.0863}
-    }
+    # Comparator decision noise, mV rms at a comparator's input: the
+    # architecture's budget of 0.1 mV at the converter input, 0.8 mV at a
+    # fine comparator. It is the budget, not simulated: .noise gives the
+    # input quad's noise density but not the window over which the latch
+    # integrates it, nor the latch's own noise as it regenerates.
     variable comparator_noise_mv 0.8
 }
 
-proc model_die::noise {corner} {
-    variable noise_mv
+# Noise parameters of the model, V rms: kT/C and the OTA noise of both
+# phases, input-referred, from the noise circuit of the die's session.
+proc model_die::noise {results} {
     variable comparator_noise_mv
-    if {![dict exists $noise_mv $corner]} { error "model_die: no noise figures for corner '$corner'" }
-    set figures [dict get $noise_mv $corner]
-    set ota [expr {hypot([dict get $figures sample], [dict get $figures amplify])}]
-    return [dict create noise_ktc [expr {[dict get $figures ktc] * 1e-3}] \
+    set figures [dict get $results noise]
+    set ktc [lindex [dict get $figures noise_ktc_mv] 0]
+    set ota [expr {hypot([lindex [dict get $figures noise_sample_mv] 0], [lindex [dict get $figures noise_amplify_mv] 0])}]
+    return [dict create noise_ktc [expr {$ktc * 1e-3}] \
                         noise_ota [expr {$ota * 1e-3}] \
                         noise_comparator [expr {$comparator_noise_mv * 1e-3}]]
 }
@@ -39,7 +34,7 @@ proc model_die::characterise {s} {
     for {set n 0} {$n < $count} {incr n} { lappend readings [dict get $results residue $n] }
     set residue [characterise::residue_fit $conversions $readings]
     set parameters [file join [dict get $s folder] astep_model.par]
-    characterise::write_parameters $parameters $s $results $residue [noise [dict get $s corner]]
+    characterise::write_parameters $parameters $s $results $residue [noise $results]
     return [dict create parameters $parameters residue $residue results $results]
 }
 

@@ -5,6 +5,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench measure.tcl]
 source [file join $root bench model_run.tcl]
+source [file join $root bench characterise.tcl]
+source [file join $root bench model_die.tcl]
 set cases [file join $root tests cases]
 
 source [file join $root tests check.tcl]
@@ -110,5 +112,73 @@ check "missing record named in the log" {[string match "*'unit 1' appears 0 time
 check_error "no parameter file" {
     model_run::run $image $folder absent [file join $cases no_such.par] [model_run::levels {0.0}] 1 1 200e-9
 } "*vvp failed*"
+
+# ----------------------------------------------------------------------
+# Noise records of the die's session
+# ----------------------------------------------------------------------
+
+# A session log with every record once; noise is the noise circuit's part.
+proc session_log {path noise} {
+    set text ""
+    for {set n 0} {$n < 3} {incr n} { append text "astep residue $n 0.1 0.0\n" }
+    for {set code 0} {$code < 32} {incr code} {
+        for {set m 1} {$m <= 15} {incr m} { append text "astep tap $code $m [expr {$m * 0.0125}]\n" }
+    }
+    for {set j 1} {$j <= 15} {incr j} { append text "astep coarse_tap $j [expr {($j - 8) * 0.1}]\n" }
+    for {set i 1} {$i <= 31} {incr i} {
+        append text "astep comparator fine $i 0.01 0.01 [expr {0.01 - [characterise::shift_sign $i] * 0.01}]\n"
+    }
+    for {set j 1} {$j <= 15} {incr j} { append text "astep comparator coarse $j 0.02 0.02\n" }
+    append text "astep noise start\n$noise\nastep noise end\nastep done\n"
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+set sparse "Using SPARSE 1.3 as Direct Linear Solver"
+set figures "noise_mv = 0.466368\nnoise_amplify_mv = 0.089095\nnoise_sample_mv = 0.441688\nnoise_ktc_mv = 0.120304\nbeta_amplify = 0.0458882"
+set log [file join $folder session.log]
+
+set results [characterise::results [session_log $log "$sparse\n$figures"] 3]
+set noise [model_die::noise $results]
+check "kT/C noise read from the session" {[near [dict get $noise noise_ktc] 0.120304e-3 1e-12]}
+check "OTA noise is both phases in quadrature" {[near [dict get $noise noise_ota] [expr {hypot(0.441688, 0.089095) * 1e-3}] 1e-12]}
+check "comparator noise is the budget" {[near [dict get $noise noise_comparator] 0.8e-3 1e-12]}
+
+# A record that follows progress text on its line still counts.
+set results [characterise::results [session_log $log "$sparse\nReference value :  1.00000e+05$figures"] 3]
+check "record after progress text" {[dict size [dict get $results noise]] == 3}
+
+check_error "noise record missing" {
+    characterise::results [session_log $log "$sparse\n[string map {"noise_ktc_mv = 0.120304" ""} $figures]"] 3
+} "*2 noise records*"
+check_error "noise record twice" {
+    characterise::results [session_log $log "$sparse\n$figures\nnoise_ktc_mv = 0.120304"] 3
+} "*noise_ktc_mv read twice*"
+check_error "noise figure not a number" {
+    characterise::results [session_log $log "$sparse\n[string map {"noise_ktc_mv = 0.120304" "noise_ktc_mv = nan"} $figures]"] 3
+} "*2 noise records*"
+check_error "noise figure zero" {
+    characterise::results [session_log $log "$sparse\n[string map {"noise_ktc_mv = 0.120304" "noise_ktc_mv = 0"} $figures]"] 3
+} "*noise_ktc_mv is 0*"
+check_error "noise circuit on KLU" {
+    characterise::results [session_log $log "Using KLU as Direct Linear Solver\n$figures"] 3
+} "*sparse solver*"
+
+# CPU time of the noise circuit from ngspice's /proc stat before and after.
+set stat "1234 (ngspice) R 1 2 3 4 5 6 7 8 9 10"
+foreach {name user system} {noise_start.stat 1000 20 noise_end.stat 3950 70} {
+    set channel [open [file join $folder $name] w]
+    puts $channel "$stat $user $system 0 0 20 0 1"
+    close $channel
+}
+check "noise circuit CPU minutes" {[near [characterise::noise_cpu_minutes $folder] [expr {3000 / 100.0 / 60.0}] 1e-9]}
+set channel [open [file join $folder noise_end.stat] w]
+puts $channel "cpu  8338072 348391 126608 31511751 1868 0 29993 6102 0 0"
+close $channel
+check_error "stat of another process" {characterise::noise_cpu_minutes $folder} "*not ngspice's stat*"
+file delete [file join $folder noise_end.stat]
+check_error "noise circuit CPU unknown" {characterise::noise_cpu_minutes $folder} "*noise_end.stat*"
 
 finish model

@@ -35,19 +35,23 @@ The parameter file holds one record a line, a name, its indices and one value. A
 | coarse j | 15 | coarse ladder taps and comparator trip points, input volts |
 | fine_offset i, fine_shift i | 31 each | fine comparator trip points at the middle tap and 10 mV above it |
 | tap code m | 32 x 15 | fine ladder, FPm - FNm at each TRIM code |
-| noise_ktc, noise_ota, noise_comparator | 1 each | noise bench figures by corner, comparator noise from the budget |
+| noise_ktc, noise_ota | 1 each | residue stage, extracted, noise circuit: kT/C; OTA noise of both phases in quadrature |
+| noise_comparator | 1 | the architecture's budget, 0.8 mV at the comparator input; not simulated |
 
 ## 3. Characterisation
 
-The model bench (bench/model.tcl) characterises one die a sample in one ngspice session of four kinds of circuit, each reseeded from the sample's seed so that no two draw the same mismatch.
+The model bench (bench/model.tcl) characterises one die a sample in one ngspice session of five kinds of circuit, each reseeded from the sample's seed so that no two draw the same mismatch.
 
 | Circuit | What is simulated | Figures |
 |---|---|---|
 | residue stage | extracted astep_residue with astep_clock, bias, fine ladder as CMREF and the fine-flash load; 16 conversions at coarse counts 0 to 15, one repeat at count 8, two with CAL | gain, offset, unit charges, common mode against the residue, calibration residue and its common mode |
 | ladders | fine ladder at each of the 32 TRIM codes, coarse ladder | tap differences |
 | comparators | six circuits of eight comparators on their own ladders, each input through its source impedance; one transient clocks them every 16 ns and bisects all trip points at once | offset of each of the 46 comparators, shift of each fine one with a 10 mV rise of the residue common mode |
+| residue noise | the noise bench's own deck on the die's header and netlist, less its include of the residue stage: .noise of the extracted stage in the amplify and sample phases from 100 kHz, kT/C of a res_high_po and Cs reference | kT/C, OTA noise held from the sample phase, OTA noise of the amplify phase, input-referred |
 
-The noise of the residue stage is not simulated in the session. Its input-referred figures are those that the noise bench printed for the extracted stage, and the fine comparators get the 0.1 mV a comparator (0.8 mV at the residue) of the architecture's budget, since no bench measures decision noise.
+The noise circuit is the noise bench's deck as it stands, so the model takes the same estimate that the noise row judges, on the die's own mismatch. The session reads its figures like the other records, each exactly once and positive, and fails if the noise circuit ran on KLU, which breaks .noise. The circuit solves its operating point five times, each by gmin stepping, and costs 0.4 to 0.6 CPU minutes of the die (Section 4).
+
+The comparator noise is the architecture's budget, 0.1 mV at the converter input, 0.8 mV at a fine comparator, and is not simulated. .noise on a comparator gives the density of its input quad, but its decision noise depends on the window over which the latch integrates that density and on the latch's own noise as it regenerates, which .noise does not see; a transient with seeded noise is confounded by the decision memory of about 2 mV (note 'Fine comparator decisions depend on the one before').
 
 The model then calibrates itself with noise and converts a ramp of 64 samples a code and a coherent 4096-point sine of 1.0022 MHz (bin 821) at full scale less half an LSB. The DNL comes from the code density of codes 1 to 254 and the SNDR from the spectrum. A second, noiseless run gives the static DNL and the TRIM without noise, and the bench works out the TRIM that the figures call for and the terms of the code width at each coarse boundary.
 
@@ -55,7 +59,7 @@ The model then calibrates itself with noise and converts a ramp of 64 samples a 
 
 The table below gives the range over six dies (samples 1 to 6) at each corner, from `signoff sim signoff/astep.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 6` on the extracted residue stage and the schematic comparators and ladders. The TRIM without noise equals the code that the die's gain, calibration residue and threshold-24 readings call for on every die.
 
-| Corner | DNL (LSB) | DNL without noise (LSB) | SNDR (dB) | TRIM | TRIM without noise | CPU a die (min) |
+| Corner | DNL (LSB) | DNL without noise (LSB) | SNDR (dB) | TRIM | TRIM without noise | CPU a die before the noise circuit (min) |
 |---|---|---|---|---|---|---|
 | tt | 0.17 to 0.42 | 0.16 to 0.33 | 48.78 to 49.48 | 12 to 16 | 12 to 16 | 2.03 to 2.87 |
 | ss_cold | 0.25 to 0.47 | 0.19 to 0.33 | 49.04 to 49.52 | 15 to 18 | 14 to 20 | 2.40 to 3.02 |
@@ -63,6 +67,19 @@ The table below gives the range over six dies (samples 1 to 6) at each corner, f
 | ff_cold | 0.33 to 0.77 | 0.31 to 0.61 | 47.59 to 49.19 | 2 to 18 | 4 to 19 | 4.68 to 5.80 |
 
 The worst codes sit where a coarse boundary lands, and each die prints the terms of that code. The noisy search ends up to 3 codes from its noiseless result (ss_cold, sample 2: 15 against 18), because the residue noise at a search decision is about 3 mV rms against a trim step of 1.25 mV; that span term reaches 0.22 LSB. The offset term reaches 0.39 LSB (ss_hot, sample 3), where the boundary lands between fine comparators other than 24 and 9. At ff_cold, sample 5, comparator 24 is 10.9 mV off, so calibration narrows the span by that amount and the boundary codes lose 0.67 LSB.
+
+The noise circuit gave the figures below, mV rms at the input, from `signoff sim signoff/astep.toml model --corner tt --samples 2` and the same at ff_cold. The noise bench's figures on the stage without mismatch, from `signoff sim signoff/astep.toml noise --corner tt,ff_cold`, stand beside them; noise_ota is the sample and amplify terms in quadrature.
+
+| Die | kT/C | OTA held from the sample phase | OTA in the amplify phase | noise_ota | CPU of the noise circuit (min) |
+|---|---|---|---|---|---|
+| tt, sample 1 | 0.1202 | 0.4340 | 0.0888 | 0.4430 | 0.56 |
+| tt, sample 2 | 0.1202 | 0.4463 | 0.0892 | 0.4551 | 0.63 |
+| tt, noise bench | 0.1203 | 0.4417 | 0.0891 | 0.4506 | |
+| ff_cold, sample 1 | 0.1162 | 0.4405 | 0.0860 | 0.4488 | 0.42 |
+| ff_cold, sample 2 | 0.1162 | 0.4539 | 0.0865 | 0.4620 | 0.47 |
+| ff_cold, noise bench | 0.1163 | 0.4488 | 0.0863 | 0.4570 | |
+
+Mismatch moves the held OTA noise by up to 2 %. The same commands on the bench as it was before, with the noise bench's figures typed in by corner, gave the same DNL on all four dies but tt sample 1 (0.31 LSB there, 0.30 LSB here) and SNDR within 0.02 dB.
 
 The common mode of the residue less F0 in calibration is within 0.11 mV of its value at +0.4 V of residue on every die, and lies between -3.4 mV and +0.6 mV.
 
