@@ -36,6 +36,11 @@ namespace eval characterise {
     variable period 16e-9
     variable high   6e-9
 
+    # Decisions a trial, the last one read. One decision carries several
+    # mV of the one before (note 'Fine comparator decisions depend on the
+    # one before').
+    variable repeats 2
+
     # Noise bench, run as one more circuit of the session.
     variable noise_deck bench/noise.sp
     variable noise_records {noise_ktc_mv noise_sample_mv noise_amplify_mv}
@@ -313,7 +318,9 @@ xln$name ql$name q$name 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.1
     foreach member $members {
         if {[lindex $member 0] eq "fine"} { lappend fines $member }
     }
-    set total [expr {1 + $steps + ([llength $fines] > 0 ? $shift_steps : 0)}]
+    variable repeats
+    set total [expr {1 + $repeats * ($steps + ([llength $fines] > 0 ? $shift_steps : 0))}]
+    set next [string repeat "resume\n" $repeats]
     for {set n 0} {$n < $total} {incr n} {
         append control "stop when time = [expr {$n * $period + 0.5e-9 + 0.95 * $high}]\n"
     }
@@ -322,7 +329,7 @@ xln$name ql$name q$name 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.1
         append control "let rest$name = \$refp$name - \$refn$name\n"
     }
     append control [bisection_start $members rest 0 $vcm]
-    append control "tran 0.1n [expr {$total * $period}] 0 0.25n\nresume\n"
+    append control "tran 0.1n [expr {$total * $period}] 0 0.25n\n$next"
     for {set n 0} {$n < $steps} {incr n} {
         append control [bisection_step $members]
         if {$n == $steps - 1} {
@@ -335,13 +342,13 @@ xln$name ql$name q$name 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.1
         } else {
             append control [bisection_trial $members 0 $vcm]
         }
-        append control "resume\n"
+        append control $next
     }
     for {set n 0} {$n < [llength $fines] ? $shift_steps : 0} {incr n} {
         append control [bisection_step $fines]
         if {$n < $shift_steps - 1} {
             append control [bisection_trial $fines 1 $vcm]
-            append control "resume\n"
+            append control $next
         }
     }
     foreach member $members {

@@ -14,7 +14,8 @@ the kit's model files and no simulation; the cases DR1 to DR10 come from
 that reading and R1 to R4 from a second one. F1 was found in the first
 converter runs. FC1 to FC10 come from a review of the first whole
 converter and a second reading of the changed plan; F2 to F4 were found
-while fixing them and drawing the residue stage. Each case that held is listed below with its severity, the
+while fixing them and drawing the residue stage, and F5 with the
+planted faults of the model. Each case that held is listed below with its severity, the
 fix now in the design and the run that covers it. "Covered" names a bench
 that runs in CI today. "To come" names a part that is not built yet or a
 figure not met, which stands in signoff/pending.
@@ -104,8 +105,8 @@ figure not met, which stands in signoff/pending.
      - The converter bench uses KLU, device bypass and a 4 ns maximum
        step. The model bench characterises a die in one ngspice session
        and bisects the comparators in one transient a circuit; a die
-       takes 2.2 CPU minutes against 1.5 (note 'Model bench over its CPU
-       budget'), listed as model_cpu.
+       takes 1.7 to 3.9 CPU minutes against 1.5 with KLU (note 'Model
+       bench over its CPU budget'), listed under ci_time.
      - Covered: the converter bench prints ngspice's CPU time. In the CI
        run of 2026-12-24 the longest corner, ff_cold, took 9.96 minutes
        against 16, and the whole CI 614 s on 8 cores against 30 minutes;
@@ -155,8 +156,8 @@ figure not met, which stands in signoff/pending.
        noise targets are not tightened yet.
      - Covered: the model's dnl row at every corner. The model finds the
        worst code where a coarse boundary lands, which need not be at
-       comparators 24 and 9, and prints its offset term; listed in
-       signoff/pending as dnl_budget.
+       comparators 24 and 9, and prints its offset term; the terms larger
+       than planned are given with the dnl row in signoff/pending.
    * - F1
      - Found in the converter run, not in the plan: away from mid-scale a
        fine comparator compares RESP with REFP alone, because at ss_cold
@@ -190,8 +191,9 @@ figure not met, which stands in signoff/pending.
      - Covered: the residue bench prints δ in calibration and after
        residues of 0 and ±0.4 V, within 0.12 mV on the extracted stage at
        ss_cold and ss_hot. Unmet in the whole converter, where the fine
-       ladder's middle tap moves at the decisions (F3); listed in
-       signoff/pending as common_mode_at_decision.
+       ladder's middle tap moves at the decisions (F3). The project's rows
+       cm_search and cm_zero hold the converter's δ to these limits at
+       every corner; both are unmet and listed.
    * - FC3
      - The input switches were bootstrapped NMOS gates alone, not the
        specification's transmission gates.
@@ -214,12 +216,11 @@ figure not met, which stands in signoff/pending.
      - The model is to run its own calibration on the block figures and
        the converter's levels, noiseless, and compare its TRIM with the
        transistors'.
-     - Covered in part: cal_search. The converter bench runs the model of
-       its corner without noise on its levels and prints model_error_lsb
-       and model_trim_code beside trim_code. model_agreement is met at
-       every corner in the CI run of 2026-12-24; the two TRIMs agree
-       within one code except at ss_cold (19 against 22), listed as
-       trim_agreement.
+     - Covered: cal_search, and the project's row trim_agreement, which
+       holds the model's noiseless TRIM within one code of the
+       transistors' at every corner (converter bench, trim_difference).
+       It is unmet at ss_cold (19 against 22) and listed;
+       model_agreement is met at every corner.
    * - FC6
      - The residue netlist repeated one unit sixteen times.
      - costs the layout and LVS
@@ -240,9 +241,10 @@ figure not met, which stands in signoff/pending.
      - blocks dnl on a tail die
      - Fixed end resistors of 7E/2 put code 16 at s = 0.953, the typical
        gain of the extracted stage with its common-mode term (F4).
-     - Covered: the converter bench prints TRIM at every corner, and every
-       model die prints its TRIM, its TRIM without noise and the code its
-       figures call for.
+     - Covered: the project's row model_trim_inside holds every model
+       die's TRIM at least one code from 0 and 31 at every corner over
+       6 samples; every die also prints its TRIM without noise and the
+       code its figures call for, and the converter bench prints TRIM.
    * - FC9
      - A reset long enough for the CMFB would overrun the converter's CPU
        budget.
@@ -255,8 +257,9 @@ figure not met, which stands in signoff/pending.
      - A noisy model cannot agree with a noiseless transient on TRIM.
      - makes the TRIM check flaky
      - The model calibrates without noise for that comparison.
-     - Covered by the converter bench's model run at every corner; the
-       TRIMs differ by 3 codes at ss_cold, listed as trim_agreement.
+     - Covered by the converter bench's model run at every corner and the
+       row trim_agreement; the TRIMs differ by 3 codes at ss_cold,
+       listed.
    * - F2
      - Found in the first extraction: clocked wires coupled 13 fF onto the
        floating CMFB nodes CMX, SENSE and REP, which put the residue
@@ -276,8 +279,8 @@ figure not met, which stands in signoff/pending.
      - blocks the common-mode limits of FC2
      - Not fixed. CMREF at VCM, a ladder of half resistance and 50 fF tap
        capacitors were tried.
-     - Printed by the converter bench; listed in signoff/pending as
-       common_mode_at_decision.
+     - Judged by the rows cm_search and cm_zero; listed in
+       signoff/pending.
    * - F4
      - Found with the extracted stage: the gain fell 2.5 % below the
        schematic's, and the bench judged the search on the differential
@@ -290,3 +293,13 @@ figure not met, which stands in signoff/pending.
        extracted gain (FC8). Note 'Search judged on the wrong margin, trim
        off centre after extraction'.
      - Covered: cal_search at every corner in CI.
+   * - F5
+     - Found with the planted ladder fault: one fine-ladder unit a third
+       long moved the outer fine comparators up to 24 mV through the tap
+       common mode, beyond the ±24 mV bisection window, and the model
+       bench stopped before its DNL could show the slip.
+     - hides a ladder fault
+     - The fine window is ±48 mV in 7 steps, the same final step. Note
+       'Model bench stopped where a fine-ladder unit was a third long'.
+     - Covered: the fault entry tests/faults/fine_ladder_unit.patch must
+       fail the dnl row.

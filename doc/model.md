@@ -49,6 +49,8 @@ The model bench (bench/model.tcl) characterises one die a sample in one ngspice 
 | comparators | six circuits of eight comparators on their own ladders, each input through its source impedance; one transient clocks them every 16 ns and bisects all trip points at once | offset of each of the 46 comparators, shift of each fine one with a 10 mV rise of the residue common mode |
 | residue noise | the noise bench's own deck on the die's header and netlist, less its include of the residue stage: .noise of the extracted stage in the amplify and sample phases from 100 kHz, kT/C of a res_high_po and Cs reference | kT/C, OTA noise held from the sample phase, OTA noise of the amplify phase, input-referred |
 
+The residue and comparator circuits run on KLU, which cut the residue transient at ff_cold from 273 s to 172 s and moved its readings by under 30 µV (one run each of the same deck). The fine bisection window is ±48 mV in 7 steps, wide enough that a fine-ladder slip shows in the DNL (note 'Model bench stopped where a fine-ladder unit was a third long'); the coarse window is ±40 mV, and the pass with the raised common mode ±30 mV in 6 steps.
+
 The noise circuit is the noise bench's deck as it stands, so the model takes the same estimate that the noise row judges, on the die's own mismatch. The session reads its figures like the other records, each exactly once and positive, and fails if the noise circuit ran on KLU, which breaks .noise. The circuit solves its operating point five times, each by gmin stepping, and costs 0.4 to 0.6 CPU minutes of the die (Section 4).
 
 The comparator noise is the architecture's budget, 0.1 mV at the converter input, 0.8 mV at a fine comparator, and is not simulated. .noise on a comparator gives the density of its input quad, but its decision noise depends on the window over which the latch integrates that density and on the latch's own noise as it regenerates, which .noise does not see; a transient with seeded noise is confounded by the decision memory of about 2 mV (note 'Fine comparator decisions depend on the one before').

@@ -10,4 +10,6 @@
 
 **Fix.** The session runs with the kit's ngspice settings, which cut the set-up of the residue circuit from 12.2 s to 3.7 s. The comparators are bisected in six circuits of eight, each in one transient that stops after every decision, moves each input with `alter` and resumes. The residue circuit runs at a relative tolerance of 2e-3, which moved the residue by 0.1 mV to 0.3 mV against a run at 1e-4 and a 0.5 ns step (tt, sample 1) and cut its time by 40 %.
 
-**Open.** A die still takes 2.0 to 3.0 CPU minutes at tt, ss_cold and ss_hot: about 1.1 minutes for the 19 residue conversions, 0.8 minutes for the comparators and 0.3 minutes for the model runs and the rest. At ff_cold it takes 4.7 to 5.8 minutes, of which the residue transient alone takes about 4 minutes: at −40 °C the extracted stage needs about 9 Newton iterations a timepoint against 4.4 at tt, at about the same number of timepoints. Six dies at four corners come to about 75 CPU minutes against the 36 of the architecture's table. The row stands in signoff/pending as model_cpu.
+**Second fix.** The residue and comparator circuits run on KLU. On the residue transient of ff_cold, sample 1, run alone, it took 172 s against 273 s, with readings within 30 µV; on one comparator circuit it saved 12 %. Looser current and voltage tolerances, a higher iteration limit, device bypass and gear integration did not shorten the run (1.2 µs of it, one run each). The residue stage at ff and 27 °C needs 4.4 iterations a timepoint against 9.6 at ff_cold, so the count follows the cold fast corner and not a setting. A maximum step of 0.5 ns in the comparator circuits in place of 0.25 ns moved trip points by up to 7 mV and was dropped.
+
+**Open.** Run alone with KLU, a die takes 1.7 to 2.5 CPU minutes at tt and 3.4 to 3.9 at ff_cold (`signoff sim signoff/astep.toml model --corner tt,ff_cold --samples 2`), of which about 0.4 minutes is the noise circuit, which solves its operating point five times by gmin stepping. The budget of 1.5 minutes is not met; it stands in signoff/pending under ci_time.

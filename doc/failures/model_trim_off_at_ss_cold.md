@@ -4,4 +4,4 @@
 
 **Cause.** In the transient comparator 24 decided 4.5 mV to 5.5 mV below the differential taps FP8 - FN8 at each search step, with the residue common mode 0.2 mV to 0.8 mV above F0. About 1.6 mV of that is the common-mode shift; the rest is the bow of the fine ladder under the whole flash, whose FP8, FN8 midpoint sits below F0 while 31 comparators pull on the string (note 'Search judged on the wrong margin, trim off centre after extraction'). The model bench bisects each comparator on a ladder that carries only its own group of eight, so its offset of comparator 24 (−0.4 mV) leaves most of that bow out. One trim code is about 1.25 mV at threshold 24.
 
-**Fix.** None yet; the row model_trim stands in signoff/pending. The offsets of comparators 24 and 8 would have to be bisected on a ladder loaded by the whole fine flash.
+**Fix.** None yet; the row trim_agreement stands in signoff/pending. The offsets of comparators 24 and 8 would have to be bisected on a ladder loaded by the whole fine flash.
