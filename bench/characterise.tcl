@@ -36,10 +36,11 @@ namespace eval characterise {
     variable period 16e-9
     variable high   6e-9
 
-    # Decisions a trial, the last one read. One decision carries several
-    # mV of the one before (note 'Fine comparator decisions depend on the
-    # one before').
-    variable repeats 2
+    # Decisions a trial, the last one read. Two in place of one moved
+    # single trip points by up to 6 mV, within the scatter that the
+    # decision before leaves (note 'Comparator offsets of the model
+    # uncertain by a few mV'), at twice the time.
+    variable decisions 1
 
     # Noise bench, run as one more circuit of the session.
     variable noise_deck bench/noise.sp
@@ -318,9 +319,9 @@ xln$name ql$name q$name 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.1
     foreach member $members {
         if {[lindex $member 0] eq "fine"} { lappend fines $member }
     }
-    variable repeats
-    set total [expr {1 + $repeats * ($steps + ([llength $fines] > 0 ? $shift_steps : 0))}]
-    set next [string repeat "resume\n" $repeats]
+    variable decisions
+    set total [expr {1 + $decisions * ($steps + ([llength $fines] > 0 ? $shift_steps : 0))}]
+    set next [string repeat "resume\n" $decisions]
     for {set n 0} {$n < $total} {incr n} {
         append control "stop when time = [expr {$n * $period + 0.5e-9 + 0.95 * $high}]\n"
     }

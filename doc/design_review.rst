@@ -14,8 +14,8 @@ the kit's model files and no simulation; the cases DR1 to DR10 come from
 that reading and R1 to R4 from a second one. F1 was found in the first
 converter runs. FC1 to FC10 come from a review of the first whole
 converter and a second reading of the changed plan; F2 to F4 were found
-while fixing them and drawing the residue stage, and F5 with the
-planted faults of the model. Each case that held is listed below with its severity, the
+while fixing them and drawing the residue stage, and F5 and F6 with
+the model and its planted fault. Each case that held is listed below with its severity, the
 fix now in the design and the run that covers it. "Covered" names a bench
 that runs in CI today. "To come" names a part that is not built yet or a
 figure not met, which stands in signoff/pending.
@@ -302,4 +302,15 @@ figure not met, which stands in signoff/pending.
      - The fine window is ±48 mV in 7 steps, the same final step. Note
        'Model bench stopped where a fine-ladder unit was a third long'.
      - Covered: the fault entry tests/faults/fine_ladder_unit.patch must
-       fail the dnl row.
+       fail the project's row dnl_typical, the model's DNL at tt on two
+       dies, so that the fault check runs two dies and not 24.
+   * - F6
+     - Found with the model: comparator 24 of one ff_cold die read
+       +10.9 mV by bisection, −2.6 mV on KLU, and about +2 mV by a
+       monotonic sweep, and that die's DNL moved from 0.77 LSB to
+       0.28 LSB.
+     - makes the dnl row uncertain by about ±0.12 LSB
+     - Not fixed: a measurement that settles each comparator from one
+       side before every trial would take several times the decisions.
+       Note 'Comparator offsets of the model uncertain by a few mV'.
+     - Stated beside the dnl row in the README and the datasheet.

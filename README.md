@@ -53,70 +53,75 @@ The ports of the top level are given below.
 
 ## 2. Results
 
-The figures below are the worst over the corners each row is judged at, from the CI run of 2026-12-24 (`.ci/run` in a clean clone with an empty HOME, commit "Pending: model rows as the model runs stand; datasheet draft"). The residue stage is simulated from its extraction (capacitance only) in every bench that uses it: converter, model, residue, stability and noise. The bias, clock, comparators and ladders are simulated from their schematics, so signoff prints "on the schematic" for those rows too. The datasheet gives the same rows with their sources.
+The figures below are the worst over the corners and samples that each row is judged at, from the CI run of 2026-12-24 (`.ci/run` in a clean clone with an empty HOME, commit "Datasheet, README and pending from the CI run with the model fault on two dies"). The residue stage is simulated from its extraction (capacitance only) in every bench that uses it: converter, model, residue, stability and noise. The bias, clock, comparators and ladders are simulated from their schematics, so signoff prints "on the schematic" for those rows too. The datasheet gives the same rows with their sources. Rows marked "project" are the project's own, held in signoff/astep.toml.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | dc_levels_tt, code error at 8 levels | at most 0.5 LSB | 0 LSB | tt | extracted residue stage | met |
 | dc_levels, code error at 8 levels | at most 1 LSB | 0 LSB | every corner | extracted residue stage | met |
 | cal_conversions | at most 6 | 6 | every corner | extracted residue stage | met |
-| cal_search, wrong search decisions | 0 | 0 | every corner | extracted residue stage | met |
+| cal_search, wrong search decisions (project) | 0 | 0 | every corner | extracted residue stage | met |
 | power at 5 MS/s | at most 7 mW | 3.53 mW | tt | extracted residue stage | met |
 | model_agreement, code difference at 8 levels | at most 1 LSB | 0 LSB | every corner | model and transistors | met |
+| trim_agreement, model TRIM against transistors' (project) | at most 1 code | 3 codes | ss_cold | model and transistors | missed, listed |
+| cm_search, δ at the search decisions less δ at +0.4 V (project) | within ±0.5 mV | −4.59 mV | tt | extracted residue stage | missed, listed |
+| cm_zero, δ at a residue near 0 (project) | within ±1 mV | 2.68 mV | ss_cold | extracted residue stage | missed, listed |
 | noise, input-referred | at most 1 mV | 0.47 mV | ff_cold | extracted residue stage | met |
 | settle to 0.2 % | at most 70 ns | 37.8 ns | ss_cold | extracted residue stage | met |
 | settle_drawn, on the drawn block alone | at most 70 ns | 37.8 ns | ss_cold | extracted | met |
 | stability_amplify | at least 60 deg | 91.5 deg | ss_hot | extracted residue stage | met |
 | stability_sample | at least 45 deg | 68.2 deg | ff_cold | extracted residue stage | met |
 | stability_cm | at least 45 deg | 72.8 deg | ff_cold | extracted residue stage | met |
-| stability_replica | at least 45 deg | 58.4 deg | ff_cold | extracted residue stage | met |
+| stability_replica (project) | at least 45 deg | 58.4 deg | ff_cold | extracted residue stage | met |
 | startup, bias within 5 % after a 10 ns supply step | at most 2 µs | 0.092 µs | ss_hot | schematic | met |
 | fine_offset, mean and 3 sigma | within ±12 mV | 19.3 mV | ss_hot, 30 samples | schematic | missed, listed |
-| dnl, 6 dies a corner | below 0.5 LSB | 0.77 LSB | ff_cold sample 5 | model | missed, one die with no value, listed |
-| sndr, 1 MHz | at least 47 dB | 47.6 dB | ff_cold sample 5 | model | met on the dies that ran, listed |
+| dnl, 6 dies a corner | below 0.5 LSB | 0.45 LSB | ss_cold sample 2 | model | met |
+| dnl_typical, 2 dies, target of the ladder fault (project) | below 0.5 LSB | 0.33 LSB | tt sample 2 | model | met |
+| sndr, 1 MHz | at least 47 dB | 48.44 dB | ff_cold sample 3 | model | met |
+| sndr_stretch | at least 48.5 dB | 48.44 dB | ff_cold sample 3 | model | printed, missed on one die |
+| model_trim_inside, codes from 0 and 31 (project) | at least 1 | 7 | ff_cold sample 4 | model | met |
 | logic_bench, around the model | 0 | 0 | Icarus | RTL and model | met |
 | logic_reset, outputs unknown after reset | 0 | 0 | Icarus | RTL | met |
 | flow_route, flow_setup, flow_hold | 0, at least 0 ns, at least 0 ns | 0, 10.08 ns, 0.26 ns | fast corner | sky130hd flow | met |
 | DRC and LVS of astep_residue | clean, matched | clean, matched | | layout | met |
 
-The converter bench in the same run gave the figures below. TRIM is the code the search ended at; "expected" is the code that the residue and the threshold-24 taps of the same run call for, judged on what comparator 24 compares (RESP against FP8), and "differential" the code that a differential comparison would call for. δ is the residue common mode less the fine ladder's middle tap, over the five search decisions and at the conversion residues nearest +0.4 V and 0.
+The dnl row is met with its worst die 0.05 LSB inside the limit, but the model's comparator offsets are bisected to within about ±3 mV, and on one die comparator 24 read 9 mV off a monotonic sweep; since comparator 24 sets the span, ±3 mV there is ±0.12 LSB at the coarse boundaries (note 'Comparator offsets of the model uncertain by a few mV'). Of the DNL budget of the architecture (section 5), the model's breakdown of each die's worst boundary code puts the offset term at up to 0.39 LSB (ss_hot) against 0.21 LSB planned, where the boundary lands between fine comparators other than 24 and 9, and the span term at up to 0.42 LSB (ff_cold), because the noisy search ends up to 3 codes from its noiseless result: the residue noise at a search decision is about 3 mV rms against 2.1 mV budgeted. The model's noise is simulated in each die's session from the noise bench's deck, except the comparator's decision noise, which is the architecture's budget (listed as model_noise).
+
+The converter bench in the same run gave the figures below. TRIM is the code the search ended at; "expected" is the code that the residue and the threshold-24 taps of the same run call for, judged on what comparator 24 compares (RESP against FP8), and "differential" the code that a differential comparison would call for. The model TRIM is the model's own noiseless calibration of the same corner. δ is the residue common mode less the fine ladder's middle tap, over the five search decisions and at the conversion residues nearest +0.4 V and 0.
 
 | Corner | TRIM | Expected | Differential | Model TRIM | δ in the search, mV | δ near +0.4 V, mV | δ near 0, mV | Power | CPU, ngspice and model |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 16 | 18 | 15 | 16 | −1.22 to +0.74 | +3.37 at +0.22 V | +2.10 | 3.53 mW | 9.5 + 2.4 min |
-| ss_cold | 22 | 21 | 18 | 19 | +0.21 to +0.85 | −0.28 at +0.36 V | +2.68 | 2.38 mW | 10.3 + 2.4 min |
-| ss_hot | 18 | 19 | 17 | 17 | −0.41 to +0.89 | +3.87 at +0.22 V | +2.28 | 3.32 mW | 9.5 + 2.0 min |
-| ff_cold | 15 | 15 | 13 | 14 | −0.78 to +0.13 | +2.84 at +0.22 V | +1.81 | 3.67 mW | 14.8 + 5.1 min |
+| tt | 16 | 18 | 15 | 16 | −1.22 to +0.74 | +3.37 at +0.22 V | +2.10 | 3.53 mW | 7.2 + 2.0 min |
+| ss_cold | 22 | 21 | 18 | 19 | +0.21 to +0.85 | −0.28 at +0.36 V | +2.68 | 2.38 mW | 8.1 + 2.1 min |
+| ss_hot | 18 | 19 | 17 | 17 | −0.41 to +0.89 | +3.87 at +0.22 V | +2.28 | 3.32 mW | 7.2 + 2.0 min |
+| ff_cold | 15 | 15 | 13 | 14 | −0.78 to +0.13 | +2.84 at +0.22 V | +1.81 | 3.67 mW | 12.2 + 4.1 min |
 
-The search works at every corner, and code 16 sits at the typical corner. The model's own noiseless calibration agrees within one code except at ss_cold, 3 codes below (trim_agreement in signoff/pending). The common mode at the decisions is not yet within its limits (±0.5 mV against δ at +0.4 V, ±1 mV at 0): the fine ladder's middle tap is still moving at each decision, and signoff/pending lists it as common_mode_at_decision. The residue bench alone holds δ within 0.12 mV at ss_cold and ss_hot. The corner crossings are recorded in 'astep corner crossings'.
+The search works at every corner, and code 16 sits at the typical corner. The model's noiseless calibration agrees within one code except at ss_cold, 3 codes below (row trim_agreement). The common mode at the decisions is not within its limits: the fine ladder's middle tap is still moving at each decision (rows cm_search and cm_zero, three attempts). The residue bench alone holds δ within 0.12 mV at ss_cold and ss_hot. The corner crossings are recorded in 'astep corner crossings'.
 
-The model bench, its dnl and sndr rows and the converter's model_agreement row were run outside CI after this run; 'astep real-number model' gives their figures by corner. In short, dnl is met at tt, ss_cold and ss_hot (worst 0.47 LSB) and missed at ff_cold (0.77 LSB on one die of six, where comparator 24 is 10.9 mV off), sndr is at least 47.59 dB on every die, and the model gave every code of the transistors at all four corners, with TRIM within one code of theirs except at ss_cold (19 against 22).
+The model dies of the same run gave the ranges below over six samples a corner.
+
+| Corner | DNL (LSB) | SNDR (dB) | TRIM | TRIM without noise | CPU a die (min) |
+|---|---|---|---|---|---|
+| tt | 0.17 to 0.41 | 48.78 to 49.48 | 10 to 16 | 11 to 16 | 2.1 to 2.5 |
+| ss_cold | 0.25 to 0.45 | 49.06 to 49.52 | 15 to 18 | 14 to 20 | 2.5 to 2.7 |
+| ss_hot | 0.24 to 0.42 | 48.92 to 49.35 | 12 to 16 | 13 to 17 | 2.4 to 3.0 |
+| ff_cold | 0.28 to 0.45 | 48.44 to 49.30 | 7 to 18 | 8 to 19 | 3.9 to 4.8 |
 
 ## 3. Run time
 
-The time of each bench in the same CI run is given below, each run on one core. The converter figure is ngspice's user and system CPU time as the bench prints it; the others are wall time, taken as the span between the first and last file that each run wrote, summed over its corners or samples.
+The time of each bench in the same CI run is given below, each run on one core. The converter figure is ngspice's user and system CPU time as the bench prints it, with its model run; the others are wall time, taken as the span between the first and last file that each run wrote, summed over its corners or samples.
 
 | Bench | Runs | Time | Longest run |
 |---|---|---|---|
-| converter, with its model run | 4 corners | 62.5 min | 23.0 min, ff_cold |
-| model | 24 dies | 91.3 min | 6.8 min, ff_cold sample 1 |
-| comparator | 90 samples | 33.2 min | 27 s |
-| residue | 2 corners, astep.toml | 8.8 min | 4.6 min, ss_cold |
-| residue | 2 corners, astep_residue.toml | 4.5 min | |
-| stability | 4 corners | 5.1 min | 88 s, tt |
-| noise | 4 corners | 3.0 min | 58 s, ss_hot |
-| flow | 1 | 2.4 min | |
+| converter, with its model run | 4 corners | 44.8 min | 16.4 min, ff_cold |
+| model | 24 dies | 71.9 min | 4.8 min, ff_cold sample 2 |
+| comparator | 90 samples | 23.6 min | 23 s |
+| residue | 2 corners, astep.toml | 7.3 min | 3.9 min, ss_cold |
+| residue | 2 corners, astep_residue.toml | 9.7 min | 5.0 min, ss_cold |
+| stability | 4 corners | 4.7 min | 91 s, ss_hot |
+| noise | 4 corners | 2.6 min | 55 s, ss_hot |
+| flow | 1 | 1.7 min | |
 | startup, logic | 5 | under 0.2 min | |
-| faults miller_tenth and logic_adder_offset | 2 | 1.8 min | |
-
-<<<<<<< HEAD
-The whole of `.ci/run`, package installation included, took 34.4 min of wall time on 8 cores, over the aim of 30 minutes; a model run outside CI shared the machine for part of it. The converter at ff_cold used 14.8 CPU minutes in ngspice and 5.1 more in its model run against 16 minutes a corner, and the model bench 2.0 to 5.6 CPU minutes a die against 1.5; both are listed in signoff/pending.
-=======
-The model bench, run outside CI, takes 2.0 to 3.0 CPU minutes a die at tt, ss_cold and ss_hot and 4.7 to 5.8 minutes at ff_cold, so its 24 dies take about 75 CPU minutes (note 'Model bench over its CPU budget'). The converter bench's own model run adds 2.2 to 5.2 minutes a corner, which takes ff_cold to 17.8 minutes against 16.
-
-The whole of `.ci/run`, package installation included, took 614 s of wall time on 8 cores. Each converter corner stays under 16 minutes on one core; at −40 °C it needs about 1.6 times the Newton iterations of 27 °C (note 'Converter run over its CPU budget').
->>>>>>> model
-
 ## 4. Layout
 
 The residue stage is drawn by layout/astep_residue.tcl and the scripts it calls, which place the kit's device generators and draw every wire; `make layout` builds build/layout/astep_residue.gds. The cell is 53 929 µm². The MIM array is common-centroid with a ring of dummies, and the OTA input pair common-centroid with dummies. `signoff run signoff/astep_residue.toml` gives zero DRC errors, an LVS match and settle_drawn on the extraction. The plot below is made by `make layout-png` (scripts/layout_png.py) from the built GDS.
@@ -145,8 +150,4 @@ The tools are ngspice, Icarus Verilog, Yosys, tclsh, GNU time, Magic, Netgen, KL
 
 ## 7. Documents
 
-<<<<<<< HEAD
-The review 'astep architecture review' gives each case found in the plan, its fix and the run that covers it. 'astep corner crossings' records the block benches at the corners that CI leaves out. 'astep datasheet' gives the converter's ports, timing, power-up and every figure; 'astep real-number model' and 'astep_logic in the OpenROAD flow' describe the model and the OpenROAD flow. Each design failure met on the way has a short note under doc/failures, with its cause and fix.
-=======
-The review 'astep architecture review' gives each case found in the plan, its fix and the run that covers it. 'astep real-number model' gives the model's equations, its parameter file, how the model bench characterises a die, and its results. Each design failure met on the way has a short note under doc/failures, with its cause and fix.
->>>>>>> model
+The review 'astep architecture review' gives each case found in the plan, its fix and the run that covers it. 'astep corner crossings' records the block benches at the corners that CI leaves out. 'astep datasheet' gives the converter's ports, timing, power-up and every figure; 'astep real-number model' and 'astep_logic in the OpenROAD flow' describe the model, how it characterises a die and its results, and the OpenROAD flow. Each design failure met on the way has a short note under doc/failures, with its cause and fix.

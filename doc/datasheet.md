@@ -61,7 +61,7 @@ The trim moves the fine ladder's span s = 32 R_f / (30 R_f + 2 R_end) in 32 step
 
 ## 5. Performance
 
-Every row of the specification and of the project is given below with its worst figure over the corners and samples it is judged at. All figures come from the CI run of 2026-12-24 (`.ci/run` in a clean clone, commit "Pending: model rows as the model runs stand; datasheet draft"). "Extracted" means the residue stage was simulated from its layout extraction (capacitance only) with the other blocks as schematics; noise is an estimate from .noise plus kT/C.
+Every row of the specification and of the project is given below with its worst figure over the corners and samples it is judged at. All figures come from the CI run of 2026-12-24 (`.ci/run` in a clean clone, commit "Datasheet, README and pending from the CI run with the model fault on two dies"). "Extracted" means the residue stage was simulated from its layout extraction (capacitance only) with the other blocks as schematics; noise is an estimate from .noise plus kT/C.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -71,6 +71,9 @@ Every row of the specification and of the project is given below with its worst 
 | wrong search decisions | 0 | 0 | all four | transistors, extracted | met |
 | power at 5 MS/s | at most 7 mW | 3.53 mW | tt | transistors, extracted | met |
 | model against transistors, DC levels | at most 1 LSB | 0 LSB | all four | model and transistors | met |
+| model TRIM against transistors' TRIM | at most 1 code | 3 codes | ss_cold | model and transistors | missed |
+| δ at the search decisions less δ at +0.4 V | within ±0.5 mV | −4.59 mV | tt | transistors, extracted | missed |
+| δ at a residue near 0 | within ±1 mV | 2.68 mV | ss_cold | transistors, extracted | missed |
 | input-referred noise (estimate) | at most 1 mV rms | 0.47 mV | ff_cold | extracted | met |
 | fine-comparator offset, 3 sigma | within ±12 mV | 19.3 mV | ss_hot, 30 samples | schematic, mismatch | missed |
 | settling to 0.2 % | at most 70 ns | 37.8 ns | ss_cold | extracted | met |
@@ -79,9 +82,11 @@ Every row of the specification and of the project is given below with its worst 
 | phase margin, CMFB | at least 45 deg | 72.8 deg | ff_cold | extracted | met |
 | phase margin, CMFB replica | at least 45 deg | 58.4 deg | ff_cold | extracted | met |
 | bias start-up after a 10 ns step | at most 2 µs | 0.092 µs | ss_hot | schematic | met |
-| DNL | below 0.5 LSB | 0.77 LSB | ff_cold sample 5 | model | missed; one ff_cold die gave no value |
-| SNDR at 1 MHz | at least 47 dB | 47.6 dB | ff_cold sample 5 | model | met on every die that ran |
-| SNDR, stretch | at least 48.5 dB | 47.6 dB | ff_cold sample 5 | model | printed, not met |
+| DNL, 6 dies a corner | below 0.5 LSB | 0.45 LSB | ss_cold sample 2 | model | met |
+| DNL at typical, 2 dies | below 0.5 LSB | 0.33 LSB | tt sample 2 | model | met |
+| SNDR at 1 MHz | at least 47 dB | 48.44 dB | ff_cold sample 3 | model | met |
+| SNDR, stretch | at least 48.5 dB | 48.44 dB | ff_cold sample 3 | model | printed, missed on one die |
+| model TRIM from either end of the range | at least 1 code | 7 codes | ff_cold sample 4 | model | met |
 | logic bench around the model | 0 failures | 0 | Icarus | RTL and model | met |
 | unknown outputs after reset | 0 | 0 | Icarus | RTL | met |
 | routing violations | 0 | 0 | sky130hd flow | logic layout | met |
@@ -89,18 +94,20 @@ Every row of the specification and of the project is given below with its worst 
 | hold slack, 5 % derate | at least 0 ns | 0.26 ns | fast corner | logic layout | met |
 | DRC and LVS of the residue stage | clean, matched | clean, matched | | layout | met |
 
+δ is the residue common mode less the fine ladder's middle tap. The model's DNL rests on comparator offsets bisected to within about ±3 mV; since comparator 24 sets the span, that is ±0.12 LSB at the coarse boundaries, more than the 0.05 LSB by which the worst die meets the limit (note 'Comparator offsets of the model uncertain by a few mV').
+
 The TRIM that each search ended at is given below; the model's is its own noiseless calibration of the same corner in the converter bench.
 
 | Corner | Transistors | Called for by the run's readings | Model | Model dies, 6 samples |
 |---|---|---|---|---|
-| tt | 16 | 18 | 16 | 12 to 16 |
+| tt | 16 | 18 | 16 | 10 to 16 |
 | ss_cold | 22 | 21 | 19 | 15 to 18 |
 | ss_hot | 18 | 19 | 17 | 12 to 16 |
-| ff_cold | 15 | 15 | 14 | 2 to 15, one die with no value |
+| ff_cold | 15 | 15 | 14 | 7 to 18 |
 
 ## 6. Curves
 
-The plots below are made by `make datasheet-plots` (scripts/datasheet_plots.py) and by `make layout-png` and `make flow-png` from the built layouts. The settling and TRIM plots come from the run folders of the CI run named in section 5. The DNL and spectrum plots, made by the same script with `dnl spectrum`, come from a model run of two dies at tt of 2026-12-24 (`signoff sim signoff/astep.toml model --corner tt --samples 2`, commit "Datasheet DNL and spectrum curves from the model bench"), so their die is not the worst die of section 5.
+The plots below are made by `make datasheet-plots` (scripts/datasheet_plots.py) and by `make layout-png` and `make flow-png` from the built layouts. The settling, TRIM, DNL and spectrum plots were made from the run folders of the CI run of commit "Merge noise; pending as rows: TRIM agreement and common mode at decision…", whose converter, residue and model figures are those of section 5.
 
 The residue stage's response to a full-scale step, extracted, at ss_cold, is shown below. The dashed line is the 0.2 % band.
 
@@ -110,11 +117,11 @@ The TRIM that the search found at each corner, beside the code that the residue 
 
 ![TRIM against corner](astep_trim_corners.png)
 
-The DNL of the model die with the worst DNL of that run, tt sample 2 (0.42 LSB at code 126, TRIM 15), is shown below. The dashed lines are the ±0.5 LSB limit.
+The DNL of the model die with the worst DNL of that run, ss_cold sample 2 (0.45 LSB at code 126, TRIM 15), is shown below. The dashed lines are the ±0.5 LSB limit. The largest codes recur every 16 codes, where a coarse boundary lands.
 
 ![DNL against code](astep_dnl.png)
 
-The spectrum of the same die's 4096-point sine in bin 821 (1.002 MHz) at full scale less half an LSB is shown below. Its SNDR is 49.1 dB.
+The spectrum of the same die's 4096-point sine in bin 821 (1.002 MHz) at full scale less half an LSB is shown below. Its SNDR is 49.2 dB.
 
 ![spectrum at 1 MHz](astep_spectrum.png)
 
@@ -129,9 +136,7 @@ The drawn residue stage (53 929 µm²) and the logic after the OpenROAD flow are
 The figures below are not met, and each stands in signoff/pending with its reason.
 
 - Fine-comparator offset reaches 19.3 mV at 3 sigma against 12 mV. The latch and its done gate add as much as the input pairs, and four attempts did not reach the limit.
-- DNL reaches 0.77 LSB on one ff_cold die, whose search ended at TRIM 2, near the bottom of the trim range, and the characterisation of another ff_cold die stops because one comparator's trip point leaves its bisection window.
-- The residue common mode less the fine ladder's middle tap at the search decisions differs from its value in conversion by up to 4.6 mV against 0.5 mV, and is 1.8 mV to 2.7 mV at a residue near 0 against 1 mV, because the middle tap is still moving at each decision.
+- The residue common mode less the fine ladder's middle tap at the search decisions differs from its value in conversion by up to 4.6 mV against 0.5 mV, and is 1.8 mV to 2.7 mV at a residue near 0 against 1 mV, because the middle tap is still moving at each decision (three attempts).
 - The model's TRIM is 3 codes below the transistors' at ss_cold.
-- The model bench takes 2.0 to 5.6 CPU minutes a die against 1.5, and the converter at ff_cold takes 19.9 CPU minutes with its model run against 16.
-- The model's noise figures are taken from the noise bench's printed figures rather than simulated in the die's session.
-- No planted circuit fault moves a figure of the model yet.
+- The model's comparator decision noise is the architecture's budget, not a simulation.
+- CI is over its aim of 30 minutes: a model die takes 2.1 to 4.8 CPU minutes against 1.5, and the converter at ff_cold 16.4 CPU minutes with its model run against 16.

@@ -59,16 +59,18 @@ The model then calibrates itself with noise and converts a ramp of 64 samples a 
 
 ## 4. Results
 
-The table below gives the range over six dies (samples 1 to 6) at each corner, from `signoff sim signoff/astep.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 6` on the extracted residue stage and the schematic comparators and ladders. The TRIM without noise equals the code that the die's gain, calibration residue and threshold-24 readings call for on every die.
+The table below gives the range over six dies (samples 1 to 6) at each corner, from the CI run of 2026-12-24 on commit "Merge noise; pending as rows: TRIM agreement and common mode at decision…", on the extracted residue stage and the schematic comparators and ladders, with KLU, the ±48 mV fine window and the noise circuit. CPU is the whole die under the load of CI. The TRIM without noise equals the code that the die's gain, calibration residue and threshold-24 readings call for on every die.
 
-| Corner | DNL (LSB) | DNL without noise (LSB) | SNDR (dB) | TRIM | TRIM without noise | CPU a die before the noise circuit (min) |
+| Corner | DNL (LSB) | DNL without noise (LSB) | SNDR (dB) | TRIM | TRIM without noise | CPU a die (min) |
 |---|---|---|---|---|---|---|
-| tt | 0.17 to 0.42 | 0.16 to 0.33 | 48.78 to 49.48 | 12 to 16 | 12 to 16 | 2.03 to 2.87 |
-| ss_cold | 0.25 to 0.47 | 0.19 to 0.33 | 49.04 to 49.52 | 15 to 18 | 14 to 20 | 2.40 to 3.02 |
-| ss_hot | 0.24 to 0.44 | 0.22 to 0.36 | 48.95 to 49.35 | 12 to 16 | 13 to 17 | 2.47 to 2.93 |
-| ff_cold | 0.33 to 0.77 | 0.31 to 0.61 | 47.59 to 49.19 | 2 to 18 | 4 to 19 | 4.68 to 5.80 |
+| tt | 0.17 to 0.41 | 0.14 to 0.34 | 48.78 to 49.48 | 10 to 16 | 11 to 16 | 2.12 to 2.53 |
+| ss_cold | 0.25 to 0.45 | 0.19 to 0.33 | 49.06 to 49.52 | 15 to 18 | 14 to 20 | 2.48 to 2.68 |
+| ss_hot | 0.24 to 0.42 | 0.22 to 0.36 | 48.92 to 49.35 | 12 to 16 | 13 to 17 | 2.40 to 3.05 |
+| ff_cold | 0.28 to 0.45 | 0.22 to 0.44 | 48.44 to 49.30 | 7 to 18 | 8 to 19 | 3.94 to 4.78 |
 
-The worst codes sit where a coarse boundary lands, and each die prints the terms of that code. The noisy search ends up to 3 codes from its noiseless result (ss_cold, sample 2: 15 against 18), because the residue noise at a search decision is about 3 mV rms against a trim step of 1.25 mV; that span term reaches 0.22 LSB. The offset term reaches 0.39 LSB (ss_hot, sample 3), where the boundary lands between fine comparators other than 24 and 9. At ff_cold, sample 5, comparator 24 is 10.9 mV off, so calibration narrows the span by that amount and the boundary codes lose 0.67 LSB.
+Before KLU and the wider window, ff_cold sample 5 gave 0.77 LSB with comparator 24 read at +10.9 mV; the same die now reads −2.6 mV and gives 0.28 LSB (note 'Comparator offsets of the model uncertain by a few mV').
+
+The worst codes sit where a coarse boundary lands, and each die prints the terms of that code. The noisy search ends up to 3 codes from its noiseless result (ss_cold, sample 2: 15 against 18), because the residue noise at a search decision is about 3 mV rms against a trim step of 1.25 mV; with the offset of comparator 24, which calibration takes into the span, the span term reaches 0.42 LSB (ff_cold, sample 4). The offset term reaches 0.39 LSB (ss_hot, sample 3), where the boundary lands between fine comparators other than 24 and 9.
 
 The noise circuit gave the figures below, mV rms at the input, from `signoff sim signoff/astep.toml model --corner tt --samples 2` and the same at ff_cold. The noise bench's figures on the stage without mismatch, from `signoff sim signoff/astep.toml noise --corner tt,ff_cold`, stand beside them; noise_ota is the sample and amplify terms in quadrature.
 
@@ -98,4 +100,4 @@ At ss_cold the TRIM differs by 3 codes, because the model bisects comparator 24 
 
 ## 5. Limits
 
-A comparator decision within about 2 mV of its trip point follows the decision before it, so each bisected trip point is uncertain by about ±2 mV at the residue (note 'Fine comparator decisions depend on the one before'). For the same reason the shift with common mode, the difference of two bisections, is uncertain by about ±0.4 mV a mV, and some outer comparators read up to 3.2 mV a mV where a single pair gives 2. The unit charges come from one reading a count, so a unit's error includes the residue noise of the simulator, about 0.3 mV at the residue.
+A comparator decision within a few mV of its trip point follows the decisions before it, so each bisected trip point is uncertain by about ±3 mV, and one comparator 24 read 9 mV off a monotonic sweep of the same circuit (notes 'Fine comparator decisions depend on the one before' and 'Comparator offsets of the model uncertain by a few mV'). For the same reason the shift with common mode, the difference of two bisections, is uncertain by about ±0.4 mV a mV, and some outer comparators read up to 3.2 mV a mV where a single pair gives 2. The unit charges come from one reading a count, so a unit's error includes the residue noise of the simulator, about 0.3 mV at the residue.
