@@ -105,11 +105,14 @@ figure not met, which stands in signoff/pending.
      - The converter bench uses KLU, device bypass and a 4 ns maximum
        step. The model bench characterises a die in one ngspice session
        and bisects the comparators in one transient a circuit; a die
-       takes 1.7 to 3.9 CPU minutes against 1.5 with KLU (note 'Model
-       bench over its CPU budget'), listed under ci_time.
-     - Covered: the converter bench prints ngspice's CPU time. In the CI
-       run of 2026-12-24 the longest corner, ff_cold, took 9.96 minutes
-       against 16, and the whole CI 614 s on 8 cores against 30 minutes;
+       takes 1.9 to 3.9 CPU minutes against 1.5 with KLU (note 'Model
+       bench over its CPU budget'), listed as model_cpu. The ladder fault
+       aims at a row of two dies at tt.
+     - Covered: the converter and model benches print their CPU time. In
+       the CI run of 2026-12-24 on commit "Datasheet, README and pending
+       from the CI run with the model fault on two dies" the longest
+       converter corner, ff_cold, took 15.5 minutes with its model run
+       against 16, and the whole CI 22.9 minutes on 8 cores against 30;
        the README records each bench.
    * - DR10
      - The trim term is one-sided and the DAC-unit term is 0.038 LSB, not

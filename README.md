@@ -91,10 +91,10 @@ The converter bench in the same run gave the figures below. TRIM is the code the
 
 | Corner | TRIM | Expected | Differential | Model TRIM | δ in the search, mV | δ near +0.4 V, mV | δ near 0, mV | Power | CPU, ngspice and model |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 16 | 18 | 15 | 16 | −1.22 to +0.74 | +3.37 at +0.22 V | +2.10 | 3.53 mW | 7.2 + 2.0 min |
-| ss_cold | 22 | 21 | 18 | 19 | +0.21 to +0.85 | −0.28 at +0.36 V | +2.68 | 2.38 mW | 8.1 + 2.1 min |
-| ss_hot | 18 | 19 | 17 | 17 | −0.41 to +0.89 | +3.87 at +0.22 V | +2.28 | 3.32 mW | 7.2 + 2.0 min |
-| ff_cold | 15 | 15 | 13 | 14 | −0.78 to +0.13 | +2.84 at +0.22 V | +1.81 | 3.67 mW | 12.2 + 4.1 min |
+| tt | 16 | 18 | 15 | 16 | −1.22 to +0.74 | +3.37 at +0.22 V | +2.10 | 3.53 mW | 7.7 + 1.7 min |
+| ss_cold | 22 | 21 | 18 | 19 | +0.21 to +0.85 | −0.28 at +0.36 V | +2.68 | 2.38 mW | 8.4 + 1.9 min |
+| ss_hot | 18 | 19 | 17 | 17 | −0.41 to +0.89 | +3.87 at +0.22 V | +2.28 | 3.32 mW | 7.4 + 2.1 min |
+| ff_cold | 15 | 15 | 13 | 14 | −0.78 to +0.13 | +2.84 at +0.22 V | +1.81 | 3.67 mW | 12.5 + 3.0 min |
 
 The search works at every corner, and code 16 sits at the typical corner. The model's noiseless calibration agrees within one code except at ss_cold, 3 codes below (row trim_agreement). The common mode at the decisions is not within its limits: the fine ladder's middle tap is still moving at each decision (rows cm_search and cm_zero, three attempts). The residue bench alone holds δ within 0.12 mV at ss_cold and ss_hot. The corner crossings are recorded in 'astep corner crossings'.
 
@@ -102,10 +102,10 @@ The model dies of the same run gave the ranges below over six samples a corner.
 
 | Corner | DNL (LSB) | SNDR (dB) | TRIM | TRIM without noise | CPU a die (min) |
 |---|---|---|---|---|---|
-| tt | 0.17 to 0.41 | 48.78 to 49.48 | 10 to 16 | 11 to 16 | 2.1 to 2.5 |
-| ss_cold | 0.25 to 0.45 | 49.06 to 49.52 | 15 to 18 | 14 to 20 | 2.5 to 2.7 |
-| ss_hot | 0.24 to 0.42 | 48.92 to 49.35 | 12 to 16 | 13 to 17 | 2.4 to 3.0 |
-| ff_cold | 0.28 to 0.45 | 48.44 to 49.30 | 7 to 18 | 8 to 19 | 3.9 to 4.8 |
+| tt | 0.17 to 0.41 | 48.78 to 49.48 | 10 to 16 | 11 to 16 | 2.0 to 2.2 |
+| ss_cold | 0.25 to 0.45 | 49.06 to 49.52 | 15 to 18 | 14 to 20 | 1.9 to 2.2 |
+| ss_hot | 0.24 to 0.42 | 48.92 to 49.35 | 12 to 16 | 13 to 17 | 2.0 to 2.4 |
+| ff_cold | 0.28 to 0.45 | 48.44 to 49.30 | 7 to 18 | 8 to 19 | 3.5 to 3.9 |
 
 ## 3. Run time
 
@@ -113,15 +113,18 @@ The time of each bench in the same CI run is given below, each run on one core. 
 
 | Bench | Runs | Time | Longest run |
 |---|---|---|---|
-| converter, with its model run | 4 corners | 44.8 min | 16.4 min, ff_cold |
-| model | 24 dies | 71.9 min | 4.8 min, ff_cold sample 2 |
-| comparator | 90 samples | 23.6 min | 23 s |
-| residue | 2 corners, astep.toml | 7.3 min | 3.9 min, ss_cold |
+| converter, with its model run | 4 corners | 44.7 min | 15.5 min, ff_cold |
+| model | 24 dies | 60.6 min | 3.9 min, ff_cold sample 2 |
+| comparator | 90 samples | 24.7 min | 28 s |
+| residue | 2 corners, astep.toml | 7.2 min | 3.7 min, ss_cold |
 | residue | 2 corners, astep_residue.toml | 9.7 min | 5.0 min, ss_cold |
-| stability | 4 corners | 4.7 min | 91 s, ss_hot |
-| noise | 4 corners | 2.6 min | 55 s, ss_hot |
-| flow | 1 | 1.7 min | |
-| startup, logic | 5 | under 0.2 min | |
+| stability | 4 corners | 4.3 min | 75 s, tt |
+| noise | 4 corners | 2.5 min | 50 s, ss_hot |
+| flow | 1 | 1.9 min | |
+| startup, logic | 5 | under 0.1 min | |
+| faults: fine_ladder_unit (2 model dies), miller_tenth (layout and 4 stability runs), logic_adder_offset | 3 | 154 s for the fault check | |
+
+The whole of `.ci/run`, package installation included, took 22.9 min of wall time on 8 cores, within the aim of 30 minutes; the spec check of astep took 20.2 min, and the two configurations run side by side. A model die takes 1.9 to 2.4 CPU minutes at tt, ss_cold and ss_hot and 3.5 to 3.9 at ff_cold, about 0.4 of it the noise circuit, against the 1.5 minutes planned (note 'Model bench over its CPU budget'); it stands in signoff/pending as model_cpu. The converter at ff_cold takes 12.5 CPU minutes in ngspice and 3.0 in its model run, within 16 minutes a corner. The planted ladder fault is aimed at the project's row dnl_typical, two dies at tt, because signoff's fault check reruns a row's corners and samples at 2 jobs, and the dnl row's 24 dies took more than 12 minutes there before that run was stopped.
 ## 4. Layout
 
 The residue stage is drawn by layout/astep_residue.tcl and the scripts it calls, which place the kit's device generators and draw every wire; `make layout` builds build/layout/astep_residue.gds. The cell is 53 929 µm². The MIM array is common-centroid with a ring of dummies, and the OTA input pair common-centroid with dummies. `signoff run signoff/astep_residue.toml` gives zero DRC errors, an LVS match and settle_drawn on the extraction. The plot below is made by `make layout-png` (scripts/layout_png.py) from the built GDS.

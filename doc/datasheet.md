@@ -139,4 +139,4 @@ The figures below are not met, and each stands in signoff/pending with its reaso
 - The residue common mode less the fine ladder's middle tap at the search decisions differs from its value in conversion by up to 4.6 mV against 0.5 mV, and is 1.8 mV to 2.7 mV at a residue near 0 against 1 mV, because the middle tap is still moving at each decision (three attempts).
 - The model's TRIM is 3 codes below the transistors' at ss_cold.
 - The model's comparator decision noise is the architecture's budget, not a simulation.
-- CI is over its aim of 30 minutes: a model die takes 2.1 to 4.8 CPU minutes against 1.5, and the converter at ff_cold 16.4 CPU minutes with its model run against 16.
+- A model die takes 1.9 to 3.9 CPU minutes against the 1.5 minutes planned; CI still ends in 22.9 minutes.
