@@ -592,9 +592,21 @@ proc characterise::cpu_minutes {folder} {
     return [expr {($user + $system) / 60.0}]
 }
 
+# User and system CPU seconds in the text of a /proc stat file.
+proc characterise::stat_seconds {stat where} {
+    if {![regexp {^\d+ \(.*\) } $stat]} { error "characterise: $where is not a /proc stat" }
+    set fields [split [string trim [lindex [split $stat ")"] end]]]
+    set user [lindex $fields 11]
+    set system [lindex $fields 12]
+    if {![string is integer -strict $user] || ![string is integer -strict $system]} {
+        error "characterise: unparsed CPU time in $where"
+    }
+    return [expr {($user + $system) / 100.0}]
+}
+
 # CPU minutes of the noise circuit within the session.
 proc characterise::noise_cpu_minutes {folder} {
-    set ticks {}
+    set seconds {}
     foreach name {noise_start.stat noise_end.stat} {
         set path [file join $folder $name]
         if {![file exists $path]} { error "characterise: no $path, the noise circuit's CPU time is unknown" }
@@ -602,16 +614,10 @@ proc characterise::noise_cpu_minutes {folder} {
         set stat [read $channel]
         close $channel
         if {![string match "* (ngspice) *" $stat]} { error "characterise: $path is not ngspice's stat" }
-        set fields [split [string trim [lindex [split $stat ")"] end]]]
-        set user [lindex $fields 11]
-        set system [lindex $fields 12]
-        if {![string is integer -strict $user] || ![string is integer -strict $system]} {
-            error "characterise: unparsed CPU time in $path"
-        }
-        lappend ticks [expr {$user + $system}]
+        lappend seconds [stat_seconds $stat $path]
     }
-    lassign $ticks start end
-    return [expr {($end - $start) / 100.0 / 60.0}]
+    lassign $seconds start end
+    return [expr {($end - $start) / 60.0}]
 }
 
 # ----------------------------------------------------------------------

@@ -195,8 +195,9 @@ proc model_die::agreement {s levels} {
 # ----------------------------------------------------------------------
 
 proc model_die::own_seconds {} {
-    set channel [open /proc/[pid]/stat]
-    set fields [split [lindex [split [read $channel] ")"] end]]
+    set path /proc/[pid]/stat
+    set channel [open $path]
+    set stat [read $channel]
     close $channel
-    return [expr {([lindex $fields 12] + [lindex $fields 13]) / 100.0}]
+    return [characterise::stat_seconds $stat $path]
 }
