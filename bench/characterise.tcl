@@ -193,8 +193,8 @@ rinn inn_s vinn 200
         append text "vc$j c${j}_s 0 pwl($pwl_c($j))\nrc$j c${j}_s c$j 200\n"
     }
     append text "[trim_sources 16 $vdd][fine_ladder 16]
-xclock vdd 0 clk cal p1 p1b p1a p1ab p2 p2b ckc ckf cals astep_clock
-xres vdd 0 vinp vinn vrefp vrefn vcm f0 p1 p1b p1a p1ab p2 p2b cal cals
+xclock vdd 0 clk cal p1 p1b p1a p1ab p2 p2b p2c ckc ckf cals astep_clock
+xres vdd 0 vinp vinn vrefp vrefn vcm f0 p1 p1b p1a p1ab p2 p2b p2c cal cals
 + c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 nb pb resp resn astep_residue
 
 * fine flash load: 31 comparator inputs a side and wire

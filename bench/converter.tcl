@@ -85,8 +85,10 @@ if {[catch {exec iverilog -g2012 -o $vvp \
 
 set probes {clk rst_n cal_done valid d0 d1 d2 d3 d4 d5 d6 d7
             xdut.t0 xdut.t1 xdut.t2 xdut.t3 xdut.t4
+            xdut.xcore.tl0 xdut.xcore.tl1 xdut.xcore.tl2 xdut.xcore.tl3 xdut.xcore.tl4
             xdut.xcore.resp xdut.xcore.resn xdut.xcore.fp8 xdut.xcore.fn8 xdut.xcore.f0
-            i(vsupply) i(vsrcp) i(vsrcn) i(vsrcm) vdd_pin}
+            xdut.xcore.p1 xdut.xcore.p2 xdut.xcore.xfflash.xf24.op xdut.xcore.xfflash.xf24.on
+            vrefp vrefn i(vsupply) i(vsrcp) i(vsrcn) i(vsrcm) vdd_pin}
 set data [file join $folder converter.dat]
 
 set deck [open [file join $folder converter.sp] w]
@@ -137,6 +139,64 @@ quit 0
 .endc
 .end"
 close $deck
+
+# ----------------------------------------------------------------------
+# Fine ladder with the flash idle
+# ----------------------------------------------------------------------
+# The comparators' gates draw no current, so the idle taps are the
+# string's own division at each code, taken as shares of VREFP - VREFN.
+
+set idle_taps {f0 fp8 fn8}
+set ladder [open [file join $folder ladder_idle.sp] w]
+puts $ladder "astep fine ladder idle at $corner
+.include $header
+.include $netlist
+vdd vdd 0 $vdd
+vrefp vrefp 0 $vrefp
+vrefn vrefn 0 $vrefn
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 0
+xfine vdd 0 vrefp vrefn t0 t1 t2 t3 t4 f0
++ fp1 fp2 fp3 fp4 fp5 fp6 fp7 fp8 fp9 fp10 fp11 fp12 fp13 fp14 fp15
++ fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 fn9 fn10 fn11 fn12 fn13 fn14 fn15 astep_ladder_fine
+.control
+set num_threads=1"
+for {set code 0} {$code < 32} {incr code} {
+    for {set b 0} {$b < 5} {incr b} {
+        puts $ladder "alter vt$b dc = [expr {(($code >> $b) & 1) ? $vdd : 0}]"
+    }
+    puts $ladder "op"
+    foreach tap $idle_taps {
+        puts $ladder "let share = (v($tap) - v(vrefn)) / (v(vrefp) - v(vrefn))"
+        puts $ladder "echo \"astep idle $code $tap \$&share\""
+    }
+    puts $ladder "destroy all"
+}
+puts $ladder "quit 0\n.endc\n.end"
+close $ladder
+
+set ladder_log [file join $folder ladder_idle.log]
+cd $folder
+set status [catch {exec ngspice -b ladder_idle.sp > $ladder_log 2>@1} message]
+cd $root
+if {$status} { error "converter: ngspice failed on the idle ladder, see $ladder_log: $message" }
+set handle [open $ladder_log]
+set text [read $handle]
+close $handle
+set number {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
+set idle_share [dict create]
+foreach {- code tap share} [regexp -all -inline "astep idle (\\d+) (\\w+) ($number)" $text] {
+    if {[dict exists $idle_share $code,$tap]} { error "converter: idle tap $tap at code $code read twice" }
+    dict set idle_share $code,$tap $share
+}
+for {set code 0} {$code < 32} {incr code} {
+    foreach tap $idle_taps {
+        if {![dict exists $idle_share $code,$tap]} { error "converter: no idle tap $tap at code $code in $ladder_log" }
+    }
+}
 
 # ----------------------------------------------------------------------
 # Run
@@ -280,6 +340,110 @@ set trim_expected [measure::trim_expected $tried $thresholds_differential $resid
 set trim_expected_differential [measure::trim_expected $tried $thresholds_differential $residue_cal]
 set delta_cal_error [measure::worst_abs $offsets]
 
+# ----------------------------------------------------------------------
+# Residue, references and taps around each fine decision
+# ----------------------------------------------------------------------
+# Decisions are the five search steps and the eight levels. The residue
+# is held from CLK rising to comparator 24's decision, read on its latch
+# nodes; VREFP - VREFN at the sampling instant (P1 falling) against the
+# end of that P2; F0, FP8 and FN8 over the 10 ns before CLK rises against
+# their idle division at the code latched for the decision.
+
+set rises [measure::edges $times [measure::column $table clk] $low $high rise]
+set p1_falls [measure::edges $times [measure::column $table xdut.xcore.p1] $low $high fall]
+set p2_falls [measure::edges $times [measure::column $table xdut.xcore.p2] $low $high fall]
+set latch_p [measure::column $table xdut.xcore.xfflash.xf24.op]
+set latch_n [measure::column $table xdut.xcore.xfflash.xf24.on]
+set reference_p [measure::column $table vrefp]
+set reference_n [measure::column $table vrefn]
+set latched_bits {xdut.xcore.tl0 xdut.xcore.tl1 xdut.xcore.tl2 xdut.xcore.tl3 xdut.xcore.tl4}
+set tap_columns [dict create f0 $middle fp8 $tap_p fn8 $tap_n]
+
+# Indices of the time points from just before start to just after stop.
+proc span {start stop} {
+    global times
+    set first [expr {max(0, [lsearch -bisect -real $times $start])}]
+    set last [expr {min([llength $times] - 1, [lsearch -bisect -real $times $stop] + 1)}]
+    return [list $first $last]
+}
+
+proc coarse_count {level} {
+    global vrefp vrefn
+    set count 0
+    for {set j 1} {$j <= 15} {incr j} {
+        if {$level > ($j - 8) * ($vrefp - $vrefn) / 8.0} { incr count }
+    }
+    return $count
+}
+
+set decisions {}
+for {set step 1} {$step <= 5} {incr step} {
+    lappend decisions [list step$step [lindex $after_release [expr {$step - 1}]] 1]
+}
+set index 0
+foreach level [lrange $levels 0 [expr {[llength $codes] - 1}]] {
+    set count [coarse_count $level]
+    lappend decisions [list k$count [lindex $after_release [expr {5 + $index}]] [expr {$count in {0 8 15}}]]
+    incr index
+}
+
+set moments {}
+set holds {}
+set holds_all {}
+set decision_times {}
+set reference_holds {}
+set excursions [dict create f0 {} fp8 {} fn8 {}]
+foreach decision $decisions {
+    lassign $decision name sample judged
+    set rise [measure::first_after $rises $sample]
+
+    lassign [span $rise [expr {$rise + 40e-9}]] first last
+    set window_times [lrange $times $first $last]
+    set window_residue [lmap a [lrange $residue_p $first $last] b [lrange $residue_n $first $last] {expr {$a - $b}}]
+    set decided [measure::first_apart $window_times [lrange $latch_p $first $last] [lrange $latch_n $first $last] \
+                     [expr {0.5 * $vdd}] $rise]
+    set start_residue [measure::value_at $window_times $window_residue $rise]
+    set hold [measure::worst_deviation $window_times $window_residue \
+                  [lrepeat [llength $window_times] $start_residue] $rise $decided]
+    lappend holds_all $hold
+    if {$judged} { lappend holds $hold }
+    lappend decision_times [expr {$decided - $rise}]
+
+    set code [measure::word_at $table $latched_bits [expr {$rise - 1e-9}] $vdd]
+    lassign [span [expr {$rise - 10e-9}] $rise] first last
+    set window_times [lrange $times $first $last]
+    set window_p [lrange $reference_p $first $last]
+    set window_n [lrange $reference_n $first $last]
+    set row [list $name $code [expr {$start_residue}] [expr {$hold * 1e3}] [expr {($decided - $rise) * 1e9}]]
+    foreach tap {f0 fp8 fn8} {
+        set share [dict get $idle_share $code,$tap]
+        set idle [lmap p $window_p n $window_n {expr {$n + $share * ($p - $n)}}]
+        set excursion [measure::worst_deviation $window_times [lrange [dict get $tap_columns $tap] $first $last] \
+                           $idle [expr {$rise - 10e-9}] $rise]
+        dict lappend excursions $tap $excursion
+        lappend row [expr {$excursion * 1e3}]
+    }
+
+    if {[string match step* $name]} {
+        set sampled [measure::first_after $p1_falls $sample]
+        set ended [measure::first_after $p2_falls $rise]
+        set at_sample [expr {[measure::value_at $times $reference_p $sampled] - [measure::value_at $times $reference_n $sampled]}]
+        set at_end [expr {[measure::value_at $times $reference_p $ended] - [measure::value_at $times $reference_n $ended]}]
+        lappend reference_holds [expr {$at_end - $at_sample}]
+        lappend row [expr {($at_end - $at_sample) * 1e6}]
+    }
+    lappend moments $row
+}
+set residue_hold [expr {abs([measure::worst_abs $holds])}]
+set residue_hold_all [expr {abs([measure::worst_abs $holds_all])}]
+set decision_slowest [lindex [lsort -real $decision_times] end]
+set reference_hold [expr {abs([measure::worst_abs $reference_holds])}]
+set tap_worst {}
+foreach tap {f0 fp8 fn8} {
+    dict set tap_worst $tap [expr {abs([measure::worst_abs [dict get $excursions $tap]])}]
+}
+set tap_excursion [lindex [lsort -real [dict values $tap_worst]] end]
+
 # Power over the eight levels, whole periods after calibration.
 set start [lindex $after_release 6]
 set finish [lindex $after_release 14]
@@ -325,6 +489,12 @@ foreach s $steps differential $thresholds_differential {
     lassign $s step trial residue threshold delta kept trim
     puts $summary [format "%-5d %-6d %-+10.5f %-+10.5f %-+12.5f %-+9.3f %-5d %-5d" $step $trial $residue $threshold $differential [expr {$delta * 1e3}] $kept $trim]
 }
+puts $summary [format "%-6s %-5s %-10s %-8s %-8s %-8s %-8s %-8s %-8s" decision trim residue hold_mv dec24_ns f0_mv fp8_mv fn8_mv ref_uv]
+foreach row $moments {
+    lassign $row name code residue hold decided f0 fp8 fn8 reference
+    if {$reference eq {}} { set reference - } else { set reference [format %+.2f $reference] }
+    puts $summary [format "%-6s %-5d %-+10.5f %-+8.4f %-8.3f %-+8.4f %-+8.4f %-+8.4f %-8s" $name $code $residue $hold $decided $f0 $fp8 $fn8 $reference]
+}
 puts $summary "model codes [dict get $model codes]  model trim [dict get $model trim]  model trim_expected [dict get $model trim_expected]"
 puts $summary "trim $trim_final  trim_expected $trim_expected  trim_expected_differential $trim_expected_differential  cal_conversions $cal_conversions  power_mw [format %.3f [expr {$power * 1e3}]]  cpu_minutes [format %.2f $cpu_minutes]"
 close $summary
@@ -350,6 +520,14 @@ puts "residue_cal_v = [format %.5f $residue_cal]"
 puts "residue_seen_v = [format %.5f $residue_seen]"
 puts "code_below_fs = [lindex $results end-1 2]"
 puts "code_above_fs = [lindex $results end 2]"
+puts "residue_hold_mv = [format %.4f [expr {$residue_hold * 1e3}]]"
+puts "residue_hold_all_mv = [format %.4f [expr {$residue_hold_all * 1e3}]]"
+puts "decision24_ns = [format %.3f [expr {$decision_slowest * 1e9}]]"
+puts "reference_hold_uv = [format %.3f [expr {$reference_hold * 1e6}]]"
+foreach tap {f0 fp8 fn8} {
+    puts "${tap}_excursion_mv = [format %.4f [expr {[dict get $tap_worst $tap] * 1e3}]]"
+}
+puts "tap_excursion_mv = [format %.4f [expr {$tap_excursion * 1e3}]]"
 puts "cpu_minutes = [format %.2f $cpu_minutes]"
 puts "model_error_lsb = $model_error"
 puts "model_trim_code = [dict get $model trim]"

@@ -172,6 +172,41 @@ proc measure::worst_abs {values} {
     return $worst
 }
 
+# Signed worst of values less references over start to stop, the window's
+# ends interpolated. References hold one value a time point, so a level
+# that moves with the supply or the reference can be followed.
+proc measure::worst_deviation {times values references start stop} {
+    if {$stop <= $start} { error "measure: empty window $start to $stop" }
+    if {[llength $values] != [llength $times] || [llength $references] != [llength $times]} {
+        error "measure: deviation needs one value and one reference a time point"
+    }
+    set deviations [list [expr {[value_at $times $values $start] - [value_at $times $references $start]}]]
+    foreach t $times v $values r $references {
+        if {$t > $start && $t < $stop} { lappend deviations [expr {$v - $r}] }
+    }
+    lappend deviations [expr {[value_at $times $values $stop] - [value_at $times $references $stop]}]
+    return [worst_abs $deviations]
+}
+
+# First time from start on at which a and b lie threshold or more apart,
+# interpolated: a latch's decision.
+proc measure::first_apart {times a b threshold start} {
+    if {$threshold <= 0} { error "measure: threshold must be positive" }
+    set previous_time $start
+    set previous_gap [expr {abs([value_at $times $a $start] - [value_at $times $b $start])}]
+    if {$previous_gap >= $threshold} { return $start }
+    foreach t $times va $a vb $b {
+        if {$t <= $start} { continue }
+        set gap [expr {abs($va - $vb)}]
+        if {$gap >= $threshold} {
+            return [expr {$previous_time + ($threshold - $previous_gap) * ($t - $previous_time) / ($gap - $previous_gap)}]
+        }
+        set previous_time $t
+        set previous_gap $gap
+    }
+    error "measure: never $threshold apart after $start s"
+}
+
 # ----------------------------------------------------------------------
 # Trim code that a set of threshold readings calls for
 # ----------------------------------------------------------------------

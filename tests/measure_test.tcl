@@ -53,6 +53,27 @@ check "worst positive reversed" {[measure::worst_abs {2 3 -0.5 1}] == 3}
 check_error "worst of nothing" {measure::worst_abs {}} "*no values*"
 
 # ----------------------------------------------------------------------
+# Deviation from a reference and latch decisions
+# ----------------------------------------------------------------------
+
+set flat [lrepeat [llength $times] 4.0]
+check "deviation below" {[near [measure::worst_deviation $times $ramp $flat 0 3e-9] -4.0 1e-12]}
+check "deviation above" {[near [measure::worst_deviation $times $ramp $flat 2e-9 9e-9] 5.0 1e-12]}
+check "deviation ends interpolated" {[near [measure::worst_deviation $times $ramp $flat 4.5e-9 6.5e-9] 2.5 1e-12]}
+check "deviation swapped" {[near [measure::worst_deviation $times $flat $ramp 4.5e-9 6.5e-9] -2.5 1e-12]}
+check "deviation from itself" {[measure::worst_deviation $times $ramp $ramp 1e-9 9e-9] == 0}
+check_error "deviation empty window" {measure::worst_deviation $times $ramp $flat 3e-9 3e-9} "*empty window*"
+check_error "deviation short reference" {measure::worst_deviation $times $ramp {1 2} 1e-9 3e-9} "*one reference*"
+
+set down [lreverse $ramp]
+check "apart above" {[near [measure::first_apart $times $ramp $flat 2.5 3e-9] 6.5e-9 1e-15]}
+check "apart below" {[near [measure::first_apart $times $down $flat 2.5 5e-9] 8.5e-9 1e-15]}
+check "apart swapped" {[near [measure::first_apart $times $flat $ramp 2.5 3e-9] 6.5e-9 1e-15]}
+check "apart at start" {[near [measure::first_apart $times $ramp $flat 3.0 0.5e-9] 0.5e-9 1e-15]}
+check_error "never apart" {measure::first_apart $times $ramp $flat 9 0} "*never*"
+check_error "apart zero threshold" {measure::first_apart $times $ramp $flat 0 0} "*positive*"
+
+# ----------------------------------------------------------------------
 # Trim code from threshold readings
 # ----------------------------------------------------------------------
 
