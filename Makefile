@@ -8,7 +8,8 @@ CONVERTER := build/signoff/astep.sim.converter/spec/converter/tt
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT   := build/layout/astep_residue.gds
 
-.PHONY: all converter rtl flow flow-png layout layout-png datasheet-plots tests check signoff pending crossings clean
+.PHONY: all converter rtl flow flow-png layout layout-png datasheet-plots tests check signoff pending crossings \
+        crossings-converter clean
 
 all: converter
 
@@ -121,6 +122,20 @@ crossings:
 	        cp build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/run.log \
 	            build/crossings/$$bench.$$corner.log; \
 	    done; \
+	done
+
+# The whole converter at the four crossings, side by side.
+comma := ,
+empty :=
+space := $(empty) $(empty)
+CROSSING_RUNS := build/signoff/crossings.sim.converter/spec/converter
+
+crossings-converter: rtl layout
+	@mkdir -p build/crossings
+	signoff sim bench/crossings.toml converter -j 4 --corner $(subst $(space),$(comma),$(CROSSINGS))
+	@for corner in $(CROSSINGS); do \
+	    cp $(CROSSING_RUNS)/$$corner/summary.txt build/crossings/converter.$$corner.txt; \
+	    echo "== converter at $$corner"; cat build/crossings/converter.$$corner.txt; \
 	done
 
 clean:
