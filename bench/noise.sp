@@ -22,17 +22,20 @@ RINP     inp_s    inp      100
 RINN     inn_s    inn      100
 
 * ---- static phases, set per run --------------------------------------
+* The amplify run holds the state of the fine decision: P2 high, the CMFB
+* sample P2C over and GATECM low.
 VP1A     p1a      0        0
 VP1AB    p1ab     0        {vdd}
 VP1      p1       0        0
 VP1B     p1b      0        {vdd}
 VP2      p2       0        {vdd}
 VP2B     p2b      0        0
+VP2C     p2c      0        0
 VHIGH    high     0        {vdd}
 VLOW     low      0        0
 
 XBIAS    vdd 0 nb pb astep_bias
-XDUT     vdd 0 inp inn vrefp vrefn vcm vcm p1 p1b p1a p1ab p2 p2b low low
+XDUT     vdd 0 inp inn vrefp vrefn vcm vcm p1 p1b p1a p1ab p2 p2b p2c low low
 +        high high high high high high high high low low low low low low low
 +        nb pb outp outn astep_residue
 XLOADP   flash    outp     flash    0        sky130_fd_pr__nfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=31
@@ -46,13 +49,19 @@ CWIREN   outn     0        100f
 * The top plates and CMX float at DC in the amplify phase. 1 GH paths give
 * them their operating point and are open above 10 kHz.
 VGAZ     xdut.gateaz  0    0
-VGCM     xdut.gatecm  0    {vcm+0.9*vdd}
+VGCM     xdut.gatecm  0    0
 VGINP    xdut.gateinp 0    0
 VGINN    xdut.gateinn 0    0
 LDCP     xdut.topp    outp 1e9
 LDCN     xdut.topn    outn 1e9
 ECMFIX   cmfix    0        value={v(nb) + 5*(v(outp)+v(outn)-2*vcm)}
 LDCCM    xdut.cmx     cmfix 1e9
+* Cr floats once P2C is over. 1 G paths hold its plates where P2C left
+* them, at CMREF and REP, against the junctions' leakage.
+RDCRTP   xdut.rtopp   vcm   1e9
+RDCRTN   xdut.rtopn   vcm   1e9
+RDCRBP   xdut.rbotp   xdut.rep 1e9
+RDCRBN   xdut.rbotn   xdut.rep 1e9
 
 * ---- feedback factor probe ------------------------------------------
 IOUTP    0        outp     dc 0 ac 0
@@ -67,7 +76,7 @@ XCKTC    ktc      0        sky130_fd_pr__cap_mim_m3_1 w=4 l=2 m=32
 
 * ngspice has no periodic noise analysis and its devices are silent in
 * transient, so this is an estimate from .noise on the static phases:
-*  amplify  OTA and switch noise at the output in P2, divided by 8
+*  amplify  OTA and switch noise at the output in P2 after P2C, divided by 8
 *  sample   OTA noise frozen on the top plates when P1A opens, which reaches
 *           the output through 1/beta of P2, divided by 8
 *  kT/C     sqrt(2 kT/Cs) for the two sides
@@ -100,7 +109,6 @@ alter vp1b dc = 0
 alter vp1a dc = $vddset
 alter vp1ab dc = 0
 alter vgaz dc = $gonset
-alter vgcm dc = 0
 alter vginp dc = $gonset
 alter vginn dc = $gonset
 noise v(outp,outn) vktc dec 20 100k 10g

@@ -23,20 +23,23 @@ CCM      vcm      0        1n
 VFLASH   flash    0        0.5
 
 * ---- phases ----------------------------------------------------------
-* Clock rises every 200 ns. P1A 3 ns to 100 ns, P1 3 ns to 100.5 ns,
-* P2 103 ns to 201.5 ns. Edges 200 ps, 200 ohm drivers.
-VP1A     p1a_s    0        pulse(0 {vdd} 2.9n 0.2n 0.2n 96.9n 200n)
-VP1AB    p1ab_s   0        pulse({vdd} 0 2.9n 0.2n 0.2n 96.9n 200n)
-VP1      p1_s     0        pulse(0 {vdd} 2.9n 0.2n 0.2n 97.4n 200n)
-VP1B     p1b_s    0        pulse({vdd} 0 2.9n 0.2n 0.2n 97.4n 200n)
-VP2      p2_s     0        pulse(0 {vdd} 102.9n 0.2n 0.2n 98.4n 200n)
-VP2B     p2b_s    0        pulse({vdd} 0 102.9n 0.2n 0.2n 98.4n 200n)
+* Clock rises every 200 ns and falls at 100 ns. P1A 22 ns to 100 ns, P1
+* 22 ns to 100.5 ns, P2 103 ns to 220 ns, across the fine decision at the
+* next rise, P2C 103.2 ns to 165 ns. Edges 200 ps, 200 ohm drivers.
+VP1A     p1a_s    0        pulse(0 {vdd} 21.9n 0.2n 0.2n 77.8n 200n)
+VP1AB    p1ab_s   0        pulse({vdd} 0 21.9n 0.2n 0.2n 77.8n 200n)
+VP1      p1_s     0        pulse(0 {vdd} 21.9n 0.2n 0.2n 78.3n 200n)
+VP1B     p1b_s    0        pulse({vdd} 0 21.9n 0.2n 0.2n 78.3n 200n)
+VP2      p2_s     0        pulse(0 {vdd} 102.9n 0.2n 0.2n 116.8n 200n)
+VP2B     p2b_s    0        pulse({vdd} 0 102.9n 0.2n 0.2n 116.8n 200n)
+VP2C     p2c_s    0        pulse(0 {vdd} 103.1n 0.2n 0.2n 61.6n 200n)
 RP1A     p1a_s    p1a      200
 RP1AB    p1ab_s   p1ab     200
 RP1      p1_s     p1       200
 RP1B     p1b_s    p1b      200
 RP2      p2_s     p2       200
 RP2B     p2b_s    p2b      200
+RP2C     p2c_s    p2c      200
 
 * ---- conversions -----------------------------------------------------
 * 0: warm-up, 100 mV in, k = 8, r = 0.4 V
@@ -61,7 +64,7 @@ VLOW     low      0        0
 
 * ---- residue stage and bias ------------------------------------------
 XBIAS    vdd 0 nb pb astep_bias
-XDUT     vdd 0 inp inn vrefp vrefn vcm vcm p1 p1b p1a p1ab p2 p2b cal cals
+XDUT     vdd 0 inp inn vrefp vrefn vcm vcm p1 p1b p1a p1ab p2 p2b p2c cal cals
 +        high high high high high high high high low low low low low low low
 +        nb pb outp outn astep_residue
 
@@ -97,7 +100,7 @@ ITEST    rplate   0        10u
 
 .control
 set num_threads=1
-save outp outn inp inn vdd vcm rin rplate i(vdd)
+save outp outn inp inn vdd vcm rin rplate xdut.topp xdut.topn i(vdd)
 tran 0.1n 1802n
 let r = v(outp) - v(outn)
 * waveform for the datasheet's settling plot, in the run folder
@@ -105,21 +108,21 @@ set wr_singlescale
 set wr_vecnames
 wrdata residue_step.dat r
 
-* settling of conversion 1, P2 from 303 ns to 401.5 ns
-meas tran rfinal find r at=401n
+* settling of conversion 1, P2 from 303 ns, read at CLK rise, 400 ns
+meas tran rfinal find r at=400n
 let err = abs(r - rfinal)
-meas tran tlast when err=1.6m fall=last from=303n to=401n
+meas tran tlast when err=1.6m fall=last from=303n to=400n
 let settle_ns = (tlast - 303n) * 1e9
 echo "settle_ns = $&settle_ns"
 
 * gain from conversions 1 and 2 at the same code
-meas tran rsecond find r at=601n
+meas tran rsecond find r at=600n
 let gain = (rfinal - rsecond) / 0.05
 echo "gain = $&gain"
 let gain_error_pct = (gain / 8 - 1) * 100
 echo "gain_error_pct = $&gain_error_pct"
 
-meas tran rcal find r at=801n
+meas tran rcal find r at=800n
 let cal_residue_v = rcal
 echo "cal_residue_v = $&cal_residue_v"
 
@@ -147,6 +150,34 @@ echo "residue_zero_v = $&rzero"
 echo "residue_plus_v = $&rplus"
 echo "residue_minus_v = $&rminus"
 
+* common mode at the end of the CMFB sample, P2C falling at 1365 ns, and
+* its move from there to the decision at 1400 ns, residue 0
+meas tran dcmend find delta at=1365n
+let delta_cmfb_end_mv = dcmend * 1e3
+let delta_hold_mv = (dzero - dcmend) * 1e3
+echo "delta_cmfb_end_mv = $&delta_cmfb_end_mv"
+echo "delta_hold_mv = $&delta_hold_mv"
+
+* auto-zero at the end of P1A, 500 ns, after the largest residue (0.77 V,
+* conversion 1), against its end at 1500 ns after a residue near 0; the
+* difference is what 78 ns of P1A left of the step
+let top = v(xdut.topp) - v(xdut.topn)
+meas tran azout find r at=499.8n
+meas tran azout10 find r at=489.8n
+meas tran aztop find top at=499.8n
+meas tran azcm find delta at=499.8n
+meas tran azrest find r at=1499.8n
+let az_out_mv = azout * 1e3
+let az_top_mv = aztop * 1e3
+let az_move_uv = (azout - azout10) * 1e6
+let az_memory_uv = (azout - azrest) * 1e6
+let az_cm_mv = azcm * 1e3
+echo "az_out_mv = $&az_out_mv"
+echo "az_top_mv = $&az_top_mv"
+echo "az_move_uv = $&az_move_uv"
+echo "az_memory_uv = $&az_memory_uv"
+echo "az_cm_mv = $&az_cm_mv"
+
 * unit input gate resistance, 10 uA through it
 let diff = v(rin) - v(rplate)
 meas tran d05 find diff at=95n
@@ -168,7 +199,7 @@ echo "rsw_1p1_ohm = $&rsw_1p1_ohm"
 echo "rsw_1p3_ohm = $&rsw_1p3_ohm"
 echo "rsw_max_ohm = $&rsw_max_ohm"
 
-meas tran ivdd avg i(vdd) from=201.5n to=401.5n
+meas tran ivdd avg i(vdd) from=220n to=420n
 let power_mw = -ivdd * v(vdd)[0] * 1e3
 echo "supply_mw = $&power_mw"
 .endc

@@ -22,17 +22,21 @@ RINP     inp_s    inp      100
 RINN     inn_s    inn      100
 
 * ---- static phases, set per run --------------------------------------
+* Run 2 is the amplify phase as it holds at the fine decision: P2 high, the
+* CMFB sample P2C over and GATECM low. Run 3 is the same phase while P2C
+* still samples (Cr between CMREF and REP), run 1 the sample phase.
 VP1A     p1a      0        0
 VP1AB    p1ab     0        {vdd}
 VP1      p1       0        0
 VP1B     p1b      0        {vdd}
 VP2      p2       0        {vdd}
 VP2B     p2b      0        0
+VP2C     p2c      0        0
 VHIGH    high     0        {vdd}
 VLOW     low      0        0
 
 XBIAS    vdd 0 nb pb astep_bias
-XDUT     vdd 0 inp inn vrefp vrefn vcm vcm p1 p1b p1a p1ab p2 p2b low low
+XDUT     vdd 0 inp inn vrefp vrefn vcm vcm p1 p1b p1a p1ab p2 p2b p2c low low
 +        high high high high high high high high low low low low low low low
 +        nb pb outp outn astep_residue
 XLOADP   flash    outp     flash    0        sky130_fd_pr__nfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=31
@@ -46,13 +50,19 @@ CWIREN   outn     0        100f
 * The top plates and CMX float at DC in the amplify phase. 1 GH paths give
 * them their operating point and are open above 10 kHz.
 VGAZ     xdut.gateaz  0    0
-VGCM     xdut.gatecm  0    {vcm+0.9*vdd}
+VGCM     xdut.gatecm  0    0
 VGINP    xdut.gateinp 0    0
 VGINN    xdut.gateinn 0    0
 LDCP     xdut.topp    outp 1e9
 LDCN     xdut.topn    outn 1e9
 ECMFIX   cmfix    0        value={v(nb) + 5*(v(outp)+v(outn)-2*vcm)}
 LDCCM    xdut.cmx     cmfix 1e9
+* Cr floats once P2C is over. 1 G paths hold its plates where P2C left
+* them, at CMREF and REP, against the junctions' leakage.
+RDCRTP   xdut.rtopp   vcm   1e9
+RDCRTN   xdut.rtopn   vcm   1e9
+RDCRBP   xdut.rbotp   xdut.rep 1e9
+RDCRBN   xdut.rbotn   xdut.rep 1e9
 
 * ---- test currents, one enabled per run ------------------------------
 ITOPP    0        xdut.topp  dc 0 ac 0
@@ -72,10 +82,15 @@ let vddv = v(vdd)
 let gon = v(vcm) + 0.9 * v(vdd)
 set vddset = "$&vddv"
 set gonset = "$&gon"
-foreach phase 2 1
+foreach phase 2 3 1
+  if $phase = 3
+    alter vp2c dc = $vddset
+    alter vgcm dc = $gonset
+  end
   if $phase = 1
     alter vp2 dc = 0
     alter vp2b dc = $vddset
+    alter vp2c dc = 0
     alter vp1 dc = $vddset
     alter vp1b dc = 0
     alter vp1a dc = $vddset
@@ -194,14 +209,21 @@ foreach phase 2 1
   set dcrep$phase = "$&dcrep"
 end
 
-* phase 2 is amplify, phase 1 is sample; the CM figure is the lower of both
+* phase 2 is amplify, 3 amplify with P2C, 1 sample; the CM and replica
+* figures are the lowest of the three
 let cmworst = $pmcm1
-if $pmcm2 < $pmcm1
+if $pmcm2 < cmworst
   let cmworst = $pmcm2
 end
+if $pmcm3 < cmworst
+  let cmworst = $pmcm3
+end
 let repworst = $pmrep1
-if $pmrep2 < $pmrep1
+if $pmrep2 < repworst
   let repworst = $pmrep2
+end
+if $pmrep3 < repworst
+  let repworst = $pmrep3
 end
 echo "pm_amplify_deg = $pm2"
 echo "pm_sample_deg = $pm1"
@@ -210,6 +232,7 @@ echo "ugf_amplify_mhz = $ugf2"
 echo "ugf_sample_mhz = $ugf1"
 echo "pm_cm_amplify_deg = $pmcm2"
 echo "pm_cm_sample_deg = $pmcm1"
+echo "pm_cm_p2c_deg = $pmcm3"
 echo "loop_dc_amplify_db = $dc2"
 echo "loop_dc_sample_db = $dc1"
 echo "ugf_cm_amplify_mhz = $ugfcm2"
@@ -217,8 +240,11 @@ echo "ugf_cm_sample_mhz = $ugfcm1"
 echo "pm_replica_deg = $&repworst"
 echo "pm_replica_amplify_deg = $pmrep2"
 echo "pm_replica_sample_deg = $pmrep1"
+echo "pm_replica_p2c_deg = $pmrep3"
+echo "pm_amplify_p2c_deg = $pm3"
 echo "ugf_replica_amplify_mhz = $ugfrep2"
 echo "ugf_replica_sample_mhz = $ugfrep1"
+echo "ugf_replica_p2c_mhz = $ugfrep3"
 echo "loop_dc_replica_db = $dcrep2"
 .endc
 .end

@@ -22,7 +22,7 @@ namespace eval astep_residue {
     variable core astep_residue_core
 
     # ports of the residue stage
-    variable ports {VDD VSS INP INN VREFP VREFN VCM CMREF P1 P1B P1A P1AB P2 P2B CAL CALS
+    variable ports {VDD VSS INP INN VREFP VREFN VCM CMREF P1 P1B P1A P1AB P2 P2B P2C CAL CALS
                     C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 NB PB OUTP OUTN}
 
     # nets of the gap: to the row's left end, under the row to unit 16's

@@ -8,12 +8,14 @@
 # N side mirrored right, and the switch row between them.
 #
 # Rows from the bottom: substrate tap, the clocked band (GATEAZ, GATECM,
-# P2, P1A, P1AB), a VSS shield, capacitors and switch row, the channel. The
+# P2C, P1A, P1AB), a VSS shield, capacitors and switch row, the channel. The
 # switches take their gates from below and their sources and drains from
 # above, so no clocked wire enters the channel; CMX, REP and SENSE never
-# cross or run beside one. In the channel each summing node and output has
-# VSS on both sides, and every track that an output or summing node
-# crosses spans both members of the pair.
+# cross or run beside one. Cr floats from the end of P2C to P1A and its
+# plates jump when P2C ends, so VSS on metal 3 stands between CMX and RBOT,
+# beside the risers and between the bottom plates. In the channel each
+# summing node and output has VSS on both sides, and every track that an
+# output or summing node crosses spans both members of the pair.
 #
 # COMP runs on metal 1 under the top VSS track from the left edge to the
 # OTA's XMXA gate. Clocked nets, COMP and the rest leave on the left edge,
@@ -36,7 +38,7 @@ proc mx {x} {return [expr {2.0 * $::xMid - $x}]}
 
 # ---- clocked band ----------------------------------------------------------
 set yTap  0.5
-set yB    [dict create GATEAZ 1.3 GATECM 2.0 P2 2.7 P1A 3.4 P1AB 4.1]
+set yB    [dict create GATEAZ 1.3 GATECM 2.0 P2C 2.7 P1A 3.4 P1AB 4.1]
 set yShB  5.4                               ;# VSS shield, 1.3 wide
 set yCap  5.45                              ;# plates' lower edges over the shield
 
@@ -47,14 +49,14 @@ set ySw [expr {$yCap + 0.3}]
 set row {
     XMDCP {CMX CMX}      P1AB   0.5 -10.3
     XMRCP {CMX RBOTP}    P1A    1  -8.5
-    XMRNP {RBOTP REP}    P2     1  -6.7
+    XMRNP {RBOTP REP}    P2C    1  -6.7
     XMRVP {CMREF RTOPP}  GATECM 1  -4.9
     XMROP {RTOPP OUTP}   GATEAZ 1  -3.1
     XMAZP {OUTP TOPP}    GATEAZ 4  -1.3
     XMAZN {TOPN OUTN}    GATEAZ 4   1.3
     XMRON {OUTN RTOPN}   GATEAZ 1   3.1
     XMRVN {RTOPN CMREF}  GATECM 1   4.9
-    XMRNN {REP RBOTN}    P2     1   6.7
+    XMRNN {REP RBOTN}    P2C    1   6.7
     XMRCN {RBOTN CMX}    P1A    1   8.5
     XMDCN {CMX CMX}      P1AB   0.5  10.3
 }
@@ -71,32 +73,50 @@ set xT0 [expr {$xMid - 9.3}]
 set xT1 [mx $xT0]
 mos::tap p $xT0 [expr {$yTap - 0.25}] $xT1 [expr {$yTap + 0.25}]
 
-# Each net's metal 3 riser starts at the jumper level: at a lone strip, or
+# CMX jumps just over its own devices, so that XMRC's RBOT strip rises
+# alone to the common jumper level.
+set yCmx 0
+foreach {inst nets g w dx} $row {
+    if {"CMX" in $nets} {set yCmx [expr {max($yCmx, [lindex [dict get $d($inst) bbox] 3] + 0.45)}]}
+}
+proc jump_y {net} {return [expr {$net eq "CMX" ? $::yCmx : $::yJump}]}
+
+# Each net's metal 3 riser starts at its jumper level: at a lone strip, or
 # midway along a jumper.
 set riser [dict create]
 set prev {}
 foreach {inst nets g w dx} $row {
-    # a CMX dummy joins its own strips and takes one riser
+    # a CMX dummy joins its own strips and XMRC's CMX strip: one riser,
+    # clear of RBOT's
     if {[lindex $nets 0] eq [lindex $nets 1]} {
-        if {[llength $prev]} {dict lappend riser {*}$prev}
-        set prev {}
+        set net [lindex $nets 0]
+        set yj [jump_y $net]
         set xd {}
         foreach j {0 1} {
             lassign [mos::strip $d($inst) $j] x - y2
-            mos::rect m1 [expr {$x - 0.115}] $y2 [expr {$x + 0.115}] [expr {$yJump + 0.115}]
+            mos::rect m1 [expr {$x - 0.115}] $y2 [expr {$x + 0.115}] [expr {$yj + 0.115}]
             lappend xd $x
         }
         lassign $xd a x
-        mos::rect m1 [expr {$a - 0.115}] [expr {$yJump - 0.115}] [expr {$x + 0.115}] [expr {$yJump + 0.115}]
-        dict lappend riser [lindex $nets 0] [expr {($a + $x) / 2.0}]
+        if {[lindex $prev 0] eq $net} {
+            set p [lindex $prev 1]
+            mos::rect m1 [expr {$p - 0.115}] [expr {$yj - 0.115}] [expr {$x + 0.115}] [expr {$yj + 0.115}]
+            dict lappend riser $net [expr {($p + $a) / 2.0}]
+            set prev {}
+            continue
+        }
+        if {[llength $prev]} {dict lappend riser {*}$prev}
+        mos::rect m1 [expr {$a - 0.115}] [expr {$yj - 0.115}] [expr {$x + 0.115}] [expr {$yj + 0.115}]
+        set prev [list $net $x]
         continue
     }
     foreach j {0 1} net $nets {
+        set yj [jump_y $net]
         lassign [mos::strip $d($inst) $j] x - y2
-        mos::rect m1 [expr {$x - 0.115}] $y2 [expr {$x + 0.115}] [expr {$yJump + 0.115}]
+        mos::rect m1 [expr {$x - 0.115}] $y2 [expr {$x + 0.115}] [expr {$yj + 0.115}]
         if {$j == 0 && [lindex $prev 0] eq $net} {
             set a [lindex $prev 1]
-            mos::rect m1 [expr {$a - 0.115}] [expr {$yJump - 0.115}] [expr {$x + 0.115}] [expr {$yJump + 0.115}]
+            mos::rect m1 [expr {$a - 0.115}] [expr {$yj - 0.115}] [expr {$x + 0.115}] [expr {$yj + 0.115}]
             dict lappend riser $net [expr {($a + $x) / 2.0}]
             set prev {}
             continue
@@ -114,22 +134,29 @@ foreach {inst nets g w dx} $row {
 }
 
 # ---- capacitors: Cr outside, Ccm inside; N side mirrored ---------------------------
-# Ccm's strip faces the switch row; capm keeps 1.34 um from every riser.
+# Ccm's strip faces the switch row; capm keeps 1.34 um from every riser,
+# and each bottom plate 1.2 um from the VSS strip between them.
 set c(CCMP) [mos::place $mim XCCMP 0 -100 {w 12 l 12}]
 set wC [expr {[lindex [dict get $c(CCMP) bbox] 2] - [lindex [dict get $c(CCMP) bbox] 0]}]
 proc drop_inst {inst} {select cell $inst; delete; select clear}
 drop_inst XCCMP
-set xC1 [expr {$xMid - 11.62 - $wC}]
+set xC1 [expr {$xMid - 10.32 - $wC}]
 set c(CCMP) [mos::place $mim XCCMP $xC1 $yCap {w 12 l 12}]
 set c(CCMN) [mos::place $mim XCCMN [mx [expr {$xC1 + $wC}]] $yCap {w 12 l 12} 1]
 set c(CRP)  [mos::place $mim XCRP 0 -100 {w 21 l 21}]
 set wR [expr {[lindex [dict get $c(CRP) bbox] 2] - [lindex [dict get $c(CRP) bbox] 0]}]
 drop_inst XCRP
-set xR1 [expr {$xC1 - 1.6 - $wR}]
+set xR1 [expr {$xC1 - 2.9 - $wR}]
 set c(CRP)  [mos::place $mim XCRP $xR1 $yCap {w 21 l 21}]
 set c(CRN)  [mos::place $mim XCRN [mx [expr {$xR1 + $wR}]] $yCap {w 21 l 21} 1]
 set capTop [lindex [dict get $c(CRP) bbox] 3]
 set W [mx $xR1]
+# VSS on metal 3 between Cr's and Ccm's bottom plates, to the shield under
+# them through a bare cut (a pad would come too near the plates)
+foreach x [list [expr {$xC1 - 1.45}] [mx [expr {$xC1 - 1.45}]]] {
+    mos::rect m3 [expr {$x - 0.21}] [expr {$yShB - 0.3}] [expr {$x + 0.21}] $capTop
+    mos::rect via2 [expr {$x - 0.14}] [expr {$yShB - 0.14}] [expr {$x + 0.14}] [expr {$yShB + 0.14}]
+}
 
 proc span_x {cap lay} {
     set rs [mos::layer_rects $cap $lay]
@@ -208,9 +235,9 @@ dict for {net xl} $drops {
 dict for {net xl} $riser {
     set yt [dict get $yT $net]
     foreach x $xl {
-        mos::via $x $yJump m1 m3
+        mos::via $x [jump_y $net] m1 m3
         mos::via $x $yt m2 m3
-        mos::wire m3 0.55 $x $yJump $x $yt
+        mos::wire m3 0.55 $x [jump_y $net] $x $yt
         dict lappend xs $net $x
     }
 }
@@ -231,6 +258,22 @@ mos::via $xMid $yTap m1 m3
 mos::wire m3 0.55 $xMid $yTap $xMid $yV
 foreach net [concat $shields VSS] {mos::via $xMid [dict get $yT $net] m2 m3}
 mos::via $xMid $yShB m2 m3
+
+# CMX's drop from the OTA lands beside the N side's riser; metal 3 at the
+# CMX track joins them
+set yc [dict get $yT CMX]
+set xo [ota_x CMFB]
+foreach xr [dict get $riser CMX] {
+    if {abs($xr - $xo) < 1.5} {
+        mos::rect m3 [expr {min($xr, $xo) - 0.275}] [expr {$yc - 0.3}] [expr {max($xr, $xo) + 0.275}] [expr {$yc + 0.3}]
+    }
+}
+
+# VSS risers between the CMX and RBOT risers, short of CMX's drop
+foreach x [list [expr {$xMid - 8.5}] [expr {$xMid + 8.5}]] {
+    mos::wire m3 0.3 $x $yShB $x [expr {[dict get $yT RBOTP] + 0.4}]
+    mos::via $x $yShB m2 m3
+}
 
 # Spans. The pairs' drops from the OTA cross every track above them, so
 # those tracks reach past the N side's drops; each pair starts where the

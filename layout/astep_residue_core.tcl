@@ -17,7 +17,8 @@
 # V is a column of metal 3 verticals with the VSS and VDD straps; the VDD
 # strap parts the clocked nets from the replica's. Channels H0, H1 and H2
 # of metal 2 tracks sit under each pair of bootstraps and under the
-# replica. Metal 2 runs horizontal, metal 3 vertical.
+# replica; in H2 a VSS track parts NB from the boost plates of pair 2.
+# Metal 2 runs horizontal, metal 3 vertical.
 #
 # Pins, each labelled on its edge, x and y in um from the lower left corner
 # (the VSS rail's centre is at y 0.38). The cell is 156.68 um wide and
@@ -32,10 +33,11 @@
 #   | CALS    | left   | y 11.20  | m2    |
 #   | INP     | left   | y 20.00  | m2    |
 #   | INN     | left   | y 20.70  | m2    |
+#   | P2C     | left   | y 59.60  | m2    |
 #   | P1A     | left   | y 60.30  | m2    |
 #   | VCM     | left   | y 62.05  | m2    |
-#   | NB      | left   | y 96.00  | m2    |
-#   | CMREF   | left   | y 96.70  | m2    |
+#   | NB      | left   | y 96.70  | m2    |
+#   | CMREF   | left   | y 97.40  | m2    |
 #   | VSS     | bottom | x 45.60  | m3    |
 #   | VDD     | bottom | x 50.50  | m3    |
 #   | P1CAL   | right  | y 1.18   | m2    |
@@ -75,7 +77,7 @@ set yPair1  23.0
 set yPair2  61.0
 set gap1    1.0                             ;# capacitor plates 1.2 um apart
 set gap2    2.6                             ;# between BCM and BAZ
-set yRep    97.5
+set yRep    98.2
 set xS      56.8                            ;# switch cell under the OTA
 set yS      19.5
 set xOta    [expr {$xS + 8.7}]              ;# as astep_residue_cmfb expects
@@ -88,7 +90,7 @@ set xOta    [expr {$xS + 8.7}]              ;# as astep_residue_cmfb expects
 set xVSS    45.6
 set xVDD    50.5
 set slot    [dict create INP 41.5 VCM 41.5 INN 42.4 GATEINP 43.3 GATEINN 44.2 \
-                         P2 46.7 P1A 47.6 GATECM 48.5 GATEAZ 49.4 \
+                         P2C 46.7 P1A 47.6 GATECM 48.5 GATEAZ 49.4 \
                          REP 51.6 CMREF 52.5 NB 53.4 SENSE 54.3]
 
 # west-side risers of the mirrored bootstraps
@@ -97,8 +99,9 @@ set xWest2  1.4
 
 # H0 under pair 1, H1 under pair 2, H2 under the replica
 set yH [dict create INP 20.0 INN 20.7 GATEINP 21.4 SAMPLE 22.1 \
-                    VCM 58.2 GATECM 58.9 P2 59.6 P1A 60.3 \
-                    NB 96.0 CMREF 96.7]
+                    VCM 58.2 GATECM 58.9 P2C 59.6 P1A 60.3 \
+                    NB 96.7 CMREF 97.4]
+set yShH2 96.0                              ;# VSS under NB, over pair 2's boost plates
 
 # bus band to the DAC row, beside the logic's own outputs
 set yBus [dict create GATEINN 12.0 GATEINP 12.7 INN 13.4 INP 14.1]
@@ -170,6 +173,11 @@ foreach net {VSS VDD} x [list $xVSS $xVDD] {
     mos::via $x $y m2 m3 0.5 0.4
 }
 
+# H2's VSS shield: the boost plates of pair 2 (BOTTOM swings by VCM at each
+# phase edge) would otherwise couple into NB
+mos::rect m2 0 [expr {$yShH2 - 0.15}] [expr {$xVSS + 0.4}] [expr {$yShH2 + 0.15}]
+mos::via $xVSS $yShH2 m2 m3
+
 # ---- slot verticals ----------------------------------------------------------------------
 # Each net's vertical runs between the lowest and highest of its stops;
 # a stop is a metal 2 end at that y, reached from x.
@@ -214,11 +222,12 @@ foreach net {GATECM P1A} {
     set x0 [expr {$net eq "P1A" ? 0 : $xWest1}]
     slot_net $net [list [list $xS $ys] [list $x0 [dict get $yH $net]]]
 }
-# P2: logic, switch cell, H1 from the gap of pair 2
-set xP2 [expr {$xPair + $bw + 0.7}]             ;# in the gap of pair 2
+# P2C: switch cell, H1 from the left edge past the gap of pair 2; the
+# logic's P2 stays on its own track
+set xP2C [expr {$xPair + $bw + 0.7}]            ;# in the gap of pair 2
 set xP1A [expr {$xPair + $bw + $gap2 - 0.7}]
-lassign [sw_pin P2] - ys
-slot_net P2 [list [list "" 10.6] [list $xS $ys] [list $xP2 [dict get $yH P2]]]
+lassign [sw_pin P2C] - ys
+slot_net P2C [list [list $xS $ys] [list 0 [dict get $yH P2C]]]
 # pair 1 and H0 down to the bus band
 slot_net GATEINN [list [list [pair_end BINN] [lindex [boot_pin BINN GATE] 1]] [list $W [dict get $yBus GATEINN]]]
 slot_net INN [list [list 0 [dict get $yH INN]] [list [pair_end BINN] [lindex [boot_pin BINN IN] 1]] \
@@ -255,12 +264,12 @@ mos::wire m2 0.3 $xl $ys $xj $ys
 mos::via $xj $ys m2 m3
 mos::via $xj $yj m2 m3
 mos::wire m3 0.4 $xj $ys $xj $yj
-# pair 2: P2 and P1A drop in the gap to H1
+# pair 2: P2C and P1A drop in the gap to H1
 lassign [boot_pin BCM PHASE] xa ya
 lassign [boot_pin BAZ PHASE] xb yb
-mos::rect m2 $xa [expr {$ya - 0.15}] [expr {$xP2 + 0.15}] [expr {$ya + 0.15}]
+mos::rect m2 $xa [expr {$ya - 0.15}] [expr {$xP2C + 0.15}] [expr {$ya + 0.15}]
 mos::rect m2 [expr {$xP1A - 0.15}] [expr {$yb - 0.15}] $xb [expr {$yb + 0.15}]
-foreach x [list $xP2 $xP1A] net {P2 P1A} {
+foreach x [list $xP2C $xP1A] net {P2C P1A} {
     mos::via $x $ya m2 m3
     mos::via $x [dict get $yH $net] m2 m3
     mos::wire m3 0.4 $x [dict get $yH $net] $x $ya
@@ -279,7 +288,7 @@ foreach y {10.6 11.2} {mos::rect m2 $xLe [expr {$y - 0.15}] $W [expr {$y + 0.15}
 
 # ---- ports ------------------------------------------------------------------------------------
 foreach {net y} {CAL 8.2 P1B 8.8 P2 10.6 CALS 11.2} {mos::pin $net m2 0.1 $y}
-foreach net {INP INN P1A NB CMREF} {mos::pin $net m2 0.1 [dict get $yH $net]}
+foreach net {INP INN P2C P1A NB CMREF} {mos::pin $net m2 0.1 [dict get $yH $net]}
 lassign [sw_pin P1AB] - ys
 mos::pin P1AB m2 [expr {$W - 0.1}] $ys
 mos::pin VCM m2 0.1 [lindex [boot_pin BCM IN] 1]

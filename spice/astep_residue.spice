@@ -2,11 +2,12 @@
 * astep_residue.spice  gain-of-8 MDAC with auto-zeroed OTA and SC CMFB
 * ----------------------------------------------------------------------
 
-.subckt astep_residue VDD VSS INP INN VREFP VREFN VCM CMREF P1 P1B P1A P1AB P2 P2B
+.subckt astep_residue VDD VSS INP INN VREFP VREFN VCM CMREF P1 P1B P1A P1AB P2 P2B P2C
 + CAL CALS C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 NB PB OUTP OUTN
 
 * P1A drives its switches directly or through a bootstrap, P1AB only the
-* CMFB dummies.
+* CMFB dummies. P2C, the CMFB sample, ends before the fine decision, while
+* P2 holds the DAC units through it.
 
 * ---- amplifier ---------------------------------------------------------
 * The P array feeds INN of the OTA, so OUTP follows VINP.
@@ -18,7 +19,7 @@ XOTA     VDD VSS TOPN TOPP OUTP OUTN CMX NB PB GATEAZ SENSE astep_ota
 XBINP    VDD VSS INP SAMPLE GATEINP astep_bootstrap
 XBINN    VDD VSS INN SAMPLE GATEINN astep_bootstrap
 XBAZ     VDD VSS VCM P1A GATEAZ astep_bootstrap
-XBCM     VDD VSS VCM P2 GATECM astep_bootstrap
+XBCM     VDD VSS VCM P2C GATECM astep_bootstrap
 
 * ---- phase logic ------------------------------------------------------
 * SAMPLE tracks the input unless CAL, P1CAL samples the references instead.
@@ -82,13 +83,13 @@ XCRP     RTOPP    RBOTP    sky130_fd_pr__cap_mim_m3_1 w=21 l=21  $ Cr 0.9 pF, th
 XMROP    OUTP     GATEAZ   RTOPP    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
 XMRCP    CMX      P1A      RBOTP    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
 XMRVP    CMREF    GATECM   RTOPP    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
-XMRNP    REP      P2       RBOTP    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMRNP    REP      P2C      RBOTP    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
 XCCMN    OUTN     CMX      sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCRN     RTOPN    RBOTN    sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 XMRON    OUTN     GATEAZ   RTOPN    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
 XMRCN    CMX      P1A      RBOTN    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
 XMRVN    CMREF    GATECM   RTOPN    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
-XMRNN    REP      P2       RBOTN    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMRNN    REP      P2C      RBOTN    VSS      sky130_fd_pr__nfet_01v8 W=1     L=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58
 
 * Channel charge of XMRC and XMRN, left on the CMX side of Cr, raised the
 * output common mode by 1.2 mV to 2.4 mV. Each dummy turns on as XMRC opens

@@ -9,3 +9,5 @@
 **Open.** The rest is the charge that XMRCP and XMRCN leave on CMX when P1A falls. The extraction without any wiring capacitance gives 1.30 mV at residue 0; through a cycle the output common mode sits 0.13 mV above CMREF at the end of P1A and 1.65 mV at the end of P2. The schematic has the same step, but there XM6R (W = 50) and XM6A (W = 100) fall in different model bins and leave CMX 0.7 mV below REP, which cancels half of it; the drawn devices are identical fingers and cancel nothing. Two dummy switches of half width on CMX, gated by P1AB, put into the extracted netlist, give 0.38 mV at residue 0 and 0.30 mV in calibration. That is a change to the schematic and the switch row.
 
 **Dummies drawn.** XMDCP and XMDCN (W = 0.5 um, gate P1AB) are now in the schematic and in the switch row, with P1AB on a band track that leaves the CMFB cell on its right edge. The extracted stage then gives δ within 0.12 mV of CMREF in calibration and after residues of 0 and ±0.4 V, and settles in 37.8 ns at ss_cold and 35.7 ns at ss_hot (`signoff sim signoff/astep_residue.toml residue` at each corner).
+
+**CMFB sample split.** Since the CMFB samples on P2C, which ends 35 ns before the fine decision, the couplings onto NB and CMX from the plates that P2C leaves floating count as well. The note 'Residue common mode moved by the end of the CMFB sample' gives them and today's δ at each corner.
