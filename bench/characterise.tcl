@@ -16,6 +16,11 @@ namespace eval characterise {
     # an estimate of its charge and removes 60 % of the error a clock.
     variable settled 6
 
+    # Clock periods before the first conversion. The clock's timers start
+    # from its operating point with their slow ramps charged, so its first
+    # cycle is not a proper one: P2 ends about 17 ns after CLK falls.
+    variable lead 1
+
     # Bisection windows and steps, V at the comparator input. The fine
     # window holds trip points up to 46 mV from their taps, so that a
     # ladder far off shows in the DNL rather than stopping the bench.
@@ -138,13 +143,14 @@ proc characterise::conversions {} {
 }
 
 proc characterise::residue_circuit {s conversions} {
+    variable lead
     set vdd [dict get $s vdd]
     set vcm [dict get $s vcm]
     set period [expr {1.0 / [dict get $s fclk]}]
     set edge 200e-12
 
     # CLK rises at whole periods; conversion i is sampled at the fall of
-    # period i and decided at the next rise.
+    # period lead + i and decided at the next rise.
     set pwl_p "0 $vcm"
     set pwl_n "0 $vcm"
     set pwl_cal "0 0"
@@ -153,7 +159,7 @@ proc characterise::residue_circuit {s conversions} {
     set index 0
     foreach conversion $conversions {
         lassign $conversion cal k vin
-        set fall [expr {($index + 0.5) * $period}]
+        set fall [expr {($lead + $index + 0.5) * $period}]
 
         # input steps 10 ns after the previous sample
         set t [expr {max(1e-9, $fall - $period + 10e-9)}]
@@ -162,7 +168,7 @@ proc characterise::residue_circuit {s conversions} {
 
         # CAL as the logic moves it, 1 ns after the rise before the sample
         if {$cal != $cal_before} {
-            set t [expr {$index * $period + 1e-9}]
+            set t [expr {($lead + $index) * $period + 1e-9}]
             append pwl_cal " $t [expr {$cal_before * $vdd}] [expr {$t + $edge}] [expr {$cal * $vdd}]"
             set cal_before $cal
         }
@@ -214,7 +220,7 @@ cwresn resn 0 100f
 .ic v(resp)=$vcm v(resn)=$vcm v(xres.topp)=$vcm v(xres.topn)=$vcm v(xres.rtopp)=$vcm v(xres.rtopn)=$vcm
 + v(xres.cmx)=0.69 v(xres.rbotp)=0.69 v(xres.rbotn)=0.69
 "
-    set stop [expr {[llength $conversions] * $period + 2e-9}]
+    set stop [expr {($lead + [llength $conversions]) * $period + 2e-9}]
     set control "save resp resn f0
 tran 0.2n $stop 0 4n
 rusage time
@@ -222,7 +228,7 @@ let residue = v(resp) - v(resn)
 let delta = (v(resp) + v(resn)) / 2 - v(f0)
 "
     for {set index 0} {$index < [llength $conversions]} {incr index} {
-        set decide [expr {($index + 1) * $period - 0.5e-9}]
+        set decide [expr {($lead + $index + 1) * $period - 0.5e-9}]
         append control "meas tran r$index find residue at=$decide
 meas tran d$index find delta at=$decide
 echo \"astep residue $index \$&r$index \$&d$index\"

@@ -268,8 +268,8 @@ XREN18_3   N7S2   FN15   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
 * Each segment gets unit switches in proportion to its conductance, so every
 * switch is the same fraction k of its segment and the binary ratios hold
 * however the on-resistance moves over corners; a larger k shrinks every
-* step alike. Each segment has 3 times the units of a single-element
-* segment, so k stays near 0.1 at ss_cold.
+* step alike. Each unit is three times as wide as one for a
+* single-element segment, so k stays near 0.1 at ss_cold.
 * The two ends must leave the same remainder, or the middle tap F0 moves
 * with TRIM. The residue common mode follows F0 one clock late, so each
 * search step would see the F0 step of its own trial bit. PMOS drive is
@@ -277,211 +277,75 @@ XREN18_3   N7S2   FN15   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
 * corners by a share of k; the units are wide to keep F0 within 0.25 mV
 * over the MSB trial at every corner.
 * VREFP end
-XMSP4a_1   VREFP  TB4  P1     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ unit, k near 0.1 at ss_cold
-XMSP4a_2   VREFP  TB4  P1     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP4a_3   VREFP  TB4  P1     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP4a_4   VREFP  TB4  P1     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP4a_5   VREFP  TB4  P1     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP4a_6   VREFP  TB4  P1     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_1    P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_2    P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_3    P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_4    P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_5    P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_6    P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_7    P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_8    P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_9    P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_10   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_11   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_12   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_13   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_14   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_15   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_16   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_17   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_18   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_19   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_20   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_21   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_22   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_23   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_24   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_25   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_26   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_27   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_28   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_29   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_30   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_31   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_32   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_33   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_34   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_35   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_36   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_37   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_38   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_39   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_40   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_41   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_42   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_43   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_44   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_45   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_46   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_47   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP0_48   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP2_1    P2     TB2  P3     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP2_2    P2     TB2  P3     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP2_3    P2     TB2  P3     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP2_4    P2     TB2  P3     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP2_5    P2     TB2  P3     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP2_6    P2     TB2  P3     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP2_7    P2     TB2  P3     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP2_8    P2     TB2  P3     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP2_9    P2     TB2  P3     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP2_10   P2     TB2  P3     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP2_11   P2     TB2  P3     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP2_12   P2     TB2  P3     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP3_1    P3     TB3  P4     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP3_2    P3     TB3  P4     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP3_3    P3     TB3  P4     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP3_4    P3     TB3  P4     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP3_5    P3     TB3  P4     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP3_6    P3     TB3  P4     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP1_1    P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP1_2    P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP1_3    P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP1_4    P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP1_5    P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP1_6    P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP1_7    P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP1_8    P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP1_9    P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP1_10   P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP1_11   P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP1_12   P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP1_13   P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP1_14   P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP1_15   P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP1_16   P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP1_17   P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP1_18   P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP1_19   P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP1_20   P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP1_21   P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP1_22   P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP1_23   P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP1_24   P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP4b_1   P5     TB4  P6     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP4b_2   P5     TB4  P6     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP4b_3   P5     TB4  P6     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP4b_4   P5     TB4  P6     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP4b_5   P5     TB4  P6     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMSP4b_6   P5     TB4  P6     VDD  sky130_fd_pr__pfet_01v8 W=64 L=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMSP4a_1   VREFP  TB4  P1     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58  $ unit, k near 0.1 at ss_cold
+XMSP4a_2   VREFP  TB4  P1     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP0_1   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP0_2   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP0_3   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP0_4   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP0_5   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP0_6   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP0_7   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP0_8   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP0_9   P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP0_10  P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP0_11  P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP0_12  P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP0_13  P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP0_14  P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP0_15  P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP0_16  P1     TB0  P2     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP2_1   P2     TB2  P3     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP2_2   P2     TB2  P3     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP2_3   P2     TB2  P3     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP2_4   P2     TB2  P3     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP3_1   P3     TB3  P4     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP3_2   P3     TB3  P4     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP1_1   P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP1_2   P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP1_3   P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP1_4   P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP1_5   P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP1_6   P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP1_7   P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP1_8   P4     TB1  P5     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP4b_1   P5     TB4  P6     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+XMSP4b_2   P5     TB4  P6     VDD  sky130_fd_pr__pfet_01v8 W=192 L=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
 * VREFN end
-XMSN4a_1   VREFN  TD4  N1     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ unit, matches the PMOS remainder at tt
-XMSN4a_2   VREFN  TD4  N1     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN4a_3   VREFN  TD4  N1     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN4a_4   VREFN  TD4  N1     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN4a_5   VREFN  TD4  N1     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN4a_6   VREFN  TD4  N1     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_1    N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_2    N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_3    N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_4    N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_5    N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_6    N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_7    N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_8    N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_9    N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_10   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_11   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_12   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_13   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_14   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_15   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_16   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_17   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_18   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_19   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_20   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_21   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_22   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_23   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_24   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_25   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_26   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_27   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_28   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_29   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_30   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_31   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_32   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_33   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_34   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_35   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_36   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_37   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_38   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_39   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_40   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_41   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_42   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_43   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_44   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_45   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_46   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_47   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN0_48   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN2_1    N2     TD2  N3     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN2_2    N2     TD2  N3     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN2_3    N2     TD2  N3     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN2_4    N2     TD2  N3     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN2_5    N2     TD2  N3     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN2_6    N2     TD2  N3     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN2_7    N2     TD2  N3     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN2_8    N2     TD2  N3     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN2_9    N2     TD2  N3     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN2_10   N2     TD2  N3     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN2_11   N2     TD2  N3     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN2_12   N2     TD2  N3     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN3_1    N3     TD3  N4     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN3_2    N3     TD3  N4     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN3_3    N3     TD3  N4     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN3_4    N3     TD3  N4     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN3_5    N3     TD3  N4     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN3_6    N3     TD3  N4     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN1_1    N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN1_2    N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN1_3    N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN1_4    N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN1_5    N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN1_6    N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN1_7    N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN1_8    N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN1_9    N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN1_10   N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN1_11   N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN1_12   N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN1_13   N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN1_14   N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN1_15   N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN1_16   N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN1_17   N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN1_18   N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN1_19   N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN1_20   N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN1_21   N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN1_22   N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN1_23   N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN1_24   N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN4b_1   N5     TD4  N6     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN4b_2   N5     TD4  N6     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN4b_3   N5     TD4  N6     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN4b_4   N5     TD4  N6     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN4b_5   N5     TD4  N6     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMSN4b_6   N5     TD4  N6     VSS  sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMSN4a_1   VREFN  TD4  N1     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ unit, matches the PMOS remainder at tt
+XMSN4a_2   VREFN  TD4  N1     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN0_1   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN0_2   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN0_3   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN0_4   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN0_5   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN0_6   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN0_7   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN0_8   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN0_9   N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN0_10  N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN0_11  N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN0_12  N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN0_13  N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN0_14  N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN0_15  N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN0_16  N1     TD0  N2     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN2_1   N2     TD2  N3     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN2_2   N2     TD2  N3     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN2_3   N2     TD2  N3     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN2_4   N2     TD2  N3     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN3_1   N3     TD3  N4     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN3_2   N3     TD3  N4     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN1_1   N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN1_2   N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN1_3   N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN1_4   N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN1_5   N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN1_6   N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN1_7   N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN1_8   N4     TD1  N5     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN4b_1   N5     TD4  N6     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSN4b_2   N5     TD4  N6     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * ----------------------------------------------------------------------
 * Code drivers
@@ -595,3 +459,4 @@ CWTB4   TB4    VSS  5f  $ wire estimate
 CWTD4   TD4    VSS  5f  $ wire estimate
 
 .ends astep_ladder_fine
+
