@@ -346,7 +346,7 @@ set delta_cal_error [measure::worst_abs $offsets]
 # Decisions are the five search steps and the eight levels. The residue
 # is held from CLK rising to comparator 24's decision, read on its latch
 # nodes; VREFP - VREFN at the sampling instant (P1 falling) against the
-# end of that P2; F0, FP8 and FN8 over the 10 ns before CLK rises against
+# decision of that step; F0, FP8 and FN8 over the 10 ns before CLK rises against
 # their idle division at the code latched for the decision.
 
 set rises [measure::edges $times [measure::column $table clk] $low $high rise]
@@ -392,6 +392,7 @@ set holds {}
 set holds_all {}
 set decision_times {}
 set reference_holds {}
+set reference_holds_p2 {}
 set excursions [dict create f0 {} fp8 {} fn8 {}]
 foreach decision $decisions {
     lassign $decision name sample judged
@@ -424,13 +425,19 @@ foreach decision $decisions {
         lappend row [expr {$excursion * 1e3}]
     }
 
+    # The residue is used at the decision, so that is where the amplify
+    # phase ends for the references. P2 now falls 20 ns later, after the
+    # fine flash has kicked the ladder and while its own switches open;
+    # that reading is printed beside it.
     if {[string match step* $name]} {
         set sampled [measure::first_after $p1_falls $sample]
         set ended [measure::first_after $p2_falls $rise]
         set at_sample [expr {[measure::value_at $times $reference_p $sampled] - [measure::value_at $times $reference_n $sampled]}]
+        set at_decision [expr {[measure::value_at $times $reference_p [expr {$rise - 0.5e-9}]] - [measure::value_at $times $reference_n [expr {$rise - 0.5e-9}]]}]
         set at_end [expr {[measure::value_at $times $reference_p $ended] - [measure::value_at $times $reference_n $ended]}]
-        lappend reference_holds [expr {$at_end - $at_sample}]
-        lappend row [expr {($at_end - $at_sample) * 1e6}]
+        lappend reference_holds [expr {$at_decision - $at_sample}]
+        lappend reference_holds_p2 [expr {$at_end - $at_sample}]
+        lappend row [expr {($at_decision - $at_sample) * 1e6}] [expr {($at_end - $at_sample) * 1e6}]
     }
     lappend moments $row
 }
@@ -438,6 +445,7 @@ set residue_hold [expr {abs([measure::worst_abs $holds])}]
 set residue_hold_all [expr {abs([measure::worst_abs $holds_all])}]
 set decision_slowest [lindex [lsort -real $decision_times] end]
 set reference_hold [expr {abs([measure::worst_abs $reference_holds])}]
+set reference_hold_p2 [expr {abs([measure::worst_abs $reference_holds_p2])}]
 set tap_worst {}
 foreach tap {f0 fp8 fn8} {
     dict set tap_worst $tap [expr {abs([measure::worst_abs [dict get $excursions $tap]])}]
@@ -489,11 +497,13 @@ foreach s $steps differential $thresholds_differential {
     lassign $s step trial residue threshold delta kept trim
     puts $summary [format "%-5d %-6d %-+10.5f %-+10.5f %-+12.5f %-+9.3f %-5d %-5d" $step $trial $residue $threshold $differential [expr {$delta * 1e3}] $kept $trim]
 }
-puts $summary [format "%-6s %-5s %-10s %-8s %-8s %-8s %-8s %-8s %-8s" decision trim residue hold_mv dec24_ns f0_mv fp8_mv fn8_mv ref_uv]
+puts $summary [format "%-6s %-5s %-10s %-8s %-8s %-8s %-8s %-8s %-8s %-8s" decision trim residue hold_mv dec24_ns f0_mv fp8_mv fn8_mv ref_uv ref_p2_uv]
 foreach row $moments {
-    lassign $row name code residue hold decided f0 fp8 fn8 reference
-    if {$reference eq {}} { set reference - } else { set reference [format %+.2f $reference] }
-    puts $summary [format "%-6s %-5d %-+10.5f %-+8.4f %-8.3f %-+8.4f %-+8.4f %-+8.4f %-8s" $name $code $residue $hold $decided $f0 $fp8 $fn8 $reference]
+    lassign $row name code residue hold decided f0 fp8 fn8 reference reference_p2
+    foreach name_ref {reference reference_p2} {
+        if {[set $name_ref] eq {}} { set $name_ref - } else { set $name_ref [format %+.2f [set $name_ref]] }
+    }
+    puts $summary [format "%-6s %-5d %-+10.5f %-+8.4f %-8.3f %-+8.4f %-+8.4f %-+8.4f %-8s %-8s" $name $code $residue $hold $decided $f0 $fp8 $fn8 $reference $reference_p2]
 }
 puts $summary "model codes [dict get $model codes]  model trim [dict get $model trim]  model trim_expected [dict get $model trim_expected]"
 puts $summary "trim $trim_final  trim_expected $trim_expected  trim_expected_differential $trim_expected_differential  cal_conversions $cal_conversions  power_mw [format %.3f [expr {$power * 1e3}]]  cpu_minutes [format %.2f $cpu_minutes]"
@@ -524,6 +534,7 @@ puts "residue_hold_mv = [format %.4f [expr {$residue_hold * 1e3}]]"
 puts "residue_hold_all_mv = [format %.4f [expr {$residue_hold_all * 1e3}]]"
 puts "decision24_ns = [format %.3f [expr {$decision_slowest * 1e9}]]"
 puts "reference_hold_uv = [format %.3f [expr {$reference_hold * 1e6}]]"
+puts "reference_hold_p2_uv = [format %.3f [expr {$reference_hold_p2 * 1e6}]]"
 foreach tap {f0 fp8 fn8} {
     puts "${tap}_excursion_mv = [format %.4f [expr {[dict get $tap_worst $tap] * 1e3}]]"
 }
