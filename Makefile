@@ -111,7 +111,7 @@ pending:
 # ----------------------------------------------------------------------
 
 CROSSINGS := ss_cold_plow ff_hot_low ff_hot_low_plow tt_hot_high
-CROSSING_BENCHES := startup clock comparator residue stability noise
+CROSSING_BENCHES := startup clock comparator residue stability noise ladder_fine
 
 crossings:
 	@mkdir -p build/crossings

@@ -15,7 +15,10 @@ that reading and R1 to R4 from a second one. F1 was found in the first
 converter runs. FC1 to FC10 come from a review of the first whole
 converter and a second reading of the changed plan; F2 to F4 were found
 while fixing them and drawing the residue stage, and F5 and F6 with
-the model and its planted fault. Each case that held is listed below with its severity, the
+the model and its planted fault. CR1 to CR10 come from a review of the
+drawn residue stage and the model and a reading of the changed plan; F7
+to F11 were found while holding the residue through the fine decision.
+Each case that held is listed below with its severity, the
 fix now in the design and the run that covers it. "Covered" names a bench
 that runs in CI today. "To come" names a part that is not built yet or a
 figure not met, which stands in signoff/pending.
@@ -280,10 +283,10 @@ figure not met, which stands in signoff/pending.
        comparators and recovers over 45 ns to 75 ns, so the common mode
        at the decisions scatters with the data.
      - blocks the common-mode limits of FC2
-     - Not fixed. CMREF at VCM, a ladder of half resistance and 50 fF tap
-       capacitors were tried.
-     - Judged by the rows cm_search and cm_zero; listed in
-       signoff/pending.
+     - Fixed with CR3: the fine ladder recovers within 8.3 ns, F0 held by
+       a centre divider. CMREF at VCM, a ladder of half resistance and
+       50 fF tap capacitors had been tried before.
+     - Covered: the rows cm_search and cm_zero at every corner.
    * - F4
      - Found with the extracted stage: the gain fell 2.5 % below the
        schematic's, and the bench judged the search on the differential
@@ -317,3 +320,139 @@ figure not met, which stands in signoff/pending.
        side before every trial would take several times the decisions.
        Note 'Comparator offsets of the model uncertain by a few mV'.
      - Stated beside the dnl row in the README and the datasheet.
+   * - CR1
+     - The fine comparators' 30 samples give a mean and 3 sigma of 12.6 mV
+       to 19.3 mV; the offset is set behind the input quad, in the latch,
+       steering cascodes, followers and done gate.
+     - blocks fine_offset
+     - To come: a budget of each device group's share at ss_hot and
+       ss_cold, then the comparator resized within the window that CR2
+       now gives.
+     - The row fine_offset at ss_cold, ss_hot and ff_cold, listed in
+       signoff/pending.
+   * - CR2
+     - The residue left its amplify-phase state about 5 ns after CLK rose,
+       so a slower, larger latch had no time to decide.
+     - caps the comparator's offset
+     - P2 holds the DAC units until 21.4 ns to 25.7 ns after CLK rises at
+       the corners and crossings, from a half-period timer in the clock;
+       the sample phase begins about 3 ns later and tracks for 72 ns to
+       77 ns.
+     - Covered: the project's row dac_window (at least 18 ns) from the
+       clock bench at every corner. The decision time at 0.1 mV of
+       overdrive comes with the comparator redesign.
+   * - CR3
+     - The 60 kOhm fine ladder recovered with a time constant of 40 ns to
+       60 ns, so F0, FP8 and FN8 wandered by about 4 mV a cycle and moved
+       the calibration point.
+     - blocks cm_search, cm_zero
+     - Three res_high_po a position (19.8 kOhm at tt), no tap capacitors,
+       and a centre divider of 5 R_f/2 from each reference to F0; F0 and
+       FP8 recover within 8.3 ns at every corner (F7).
+     - Covered: the project's rows ladder_tau (fine-ladder deck) and
+       tap_excursion, cm_search and cm_zero (converter) at every corner.
+   * - CR4
+     - The converter was never run at the crossings of the
+       specification's ranges.
+     - a corner could fail unseen
+     - `make crossings-converter` runs the whole converter at the four
+       crossings, outside CI; the results are in 'astep corner crossings'.
+     - Run outside CI and recorded; no crossing missed cal_search or a DC
+       level, so none became a corner.
+   * - CR5
+     - 46 static comparator tails of 30 uA draw about 2.5 mW at tt.
+     - costs the power budget
+     - To come with the comparator redesign: tails that run only around
+       the decision.
+     - The row power at tt (met); the comparators' share to be printed by
+       the converter.
+   * - CR6
+     - Tails switched one by one at their own decisions would kick the
+       taps that comparator 24 still reads.
+     - would block calibration
+     - To come with the comparator redesign: one enable for the 31 fine
+       tails, on well before CLK rises and off with phase 1.
+     - The converter prints F0, FP8 and FN8 in the 10 ns before each
+       decision (tap_excursion); their values during comparator 24's
+       integration come with the redesign.
+   * - CR7
+     - Gating the tails would move NB, which also biases the OTA and the
+       CMFB replica.
+     - would move the residue and REP
+     - To come with the comparator redesign: the tails' own mirror branch
+       with its own diode and MIM capacitor.
+     - To come: the converter's print of NB, REP and the residue with the
+       tails gated; startup with the gated load.
+   * - CR8
+     - P2 ended 1.5 ns after CLK rose, inside every fine decision, and the
+       CMFB sampled F0 across the decision.
+     - blocks calibration
+     - P2 is split: the DAC units hold through the window of CR2, and the
+       CMFB samples on P2C, which ends 33.8 ns to 41.1 ns before CLK rises.
+     - Covered: the project's rows dac_window and cmfb_lead (clock bench)
+       and residue_hold (converter). residue_hold is missed: the fine
+       flash itself pulls the residue by up to 16 mV while comparator 24
+       decides (F11), listed in signoff/pending.
+   * - CR9
+     - The logic moved TRIM at the sampling edge, while the array sampled
+       VREFP and VREFN.
+     - moves the calibration residue
+     - The core takes TRIM into five flip-flops on P2 rising, after the
+       sampling instant.
+     - Covered: the project's row reference_hold (converter), VREFP -
+       VREFN at each search decision against the sampling instant, within
+       40 uV; trim_agreement.
+   * - CR10
+     - A string of lower resistance with unscaled switches would leave a
+       shorted segment half its resistance and pull the range off the
+       gain.
+     - blocks dnl on a tail die
+     - Every trim switch is three times as wide with the string, and its
+       drivers with it; the fixed end stays 7E/2 and code 16 at s = 0.954.
+     - Covered: the project's row ladder_switch_share (at most 0.1, worst
+       0.095 at ss_cold and 1.89 V) and model_trim_inside.
+   * - F7
+     - Found with the fine-ladder deck: no string meets both the 9.7 ns
+       recovery at F0, which carries 1.8 pF of Cr, and 30 uV on the
+       reference pins over the first trim step; 20 kOhm gave 24.7 ns at
+       ss_hot.
+     - blocks CR3
+     - A centre divider holds F0 at the mid-reference; TRIM never moves
+       its current (note 'Fine ladder too slow at F0 with any string the
+       reference allows').
+     - Covered: ladder_tau and reference_hold.
+   * - F8
+     - Found in the clock bench: a DAC window from an RC into an inverter
+       moved 1.8 times over the corners and crossings.
+     - blocks CR2
+     - Each window is the catch of a fast RC ramp on a slow one started
+       at the other clock edge, so a MIM ratio and the half period set it
+       (note 'DAC window from an RC moved 1.8x over the corners').
+     - Covered: dac_window and cmfb_lead at every corner.
+   * - F9
+     - Found with the extracted stage: ending the CMFB sample 35 ns early
+       put the residue common mode 0.6 mV to 0.7 mV above CMREF at
+       ss_cold, through couplings of the bootstrap plate onto NB and of
+       Cr's plates onto CMX.
+     - costs the cm_zero margin
+     - NB and CMX are shielded in the drawn stage (note 'Residue common
+       mode moved by the end of the CMFB sample').
+     - Covered: the residue bench on the extracted stage; cm_search and
+       cm_zero in the converter.
+   * - F10
+     - Found in the converter's model run: the clock's first cycle from
+       its operating point cuts the sample phase, and the model bench took
+       its k = 0 residue from it, 8 LSB off.
+     - blocks model_agreement
+     - The model's residue circuit runs one clock period before its first
+       conversion (note 'Model's coarse count 0 taken from the clock's
+       first cycle').
+     - Covered: model_agreement at every corner.
+   * - F11
+     - Found in the converter: with the DAC phase held, the fine flash
+       still pulls RESP - RESN toward zero by up to 16 mV within 3 ns
+       of CKF rising, while comparator 24 decides.
+     - blocks residue_hold
+     - To come with the comparator redesign (note 'Residue pulled by the
+       fine flash while comparator 24 decides').
+     - The row residue_hold, listed in signoff/pending.

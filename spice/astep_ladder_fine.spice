@@ -350,28 +350,33 @@ XMSN4b_2   N5     TD4  N6     VSS  sky130_fd_pr__nfet_01v8 W=36 L=0.15 ad=10.44 
 * ----------------------------------------------------------------------
 * Code drivers
 * ----------------------------------------------------------------------
-* TBb drives the pfet gates (low when set), TDb the nfet gates. They
-* scale with the switches, so each gate line keeps its edge.
-XMIP0  TB0  T0   VDD  VDD  sky130_fd_pr__pfet_01v8 W=18 L=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58  $ up to 5.1 pF of gates
-XMIN0  TB0  T0   VSS  VSS  sky130_fd_pr__nfet_01v8 W=9 L=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ up to 5.1 pF of gates
-XMDP0  TD0  TB0  VDD  VDD  sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ up to 1.2 pF of gates
-XMDN0  TD0  TB0  VSS  VSS  sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ up to 1.2 pF of gates
-XMIP1  TB1  T1   VDD  VDD  sky130_fd_pr__pfet_01v8 W=18 L=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XMIN1  TB1  T1   VSS  VSS  sky130_fd_pr__nfet_01v8 W=9 L=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XMDP1  TD1  TB1  VDD  VDD  sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMDN1  TD1  TB1  VSS  VSS  sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMIP2  TB2  T2   VDD  VDD  sky130_fd_pr__pfet_01v8 W=18 L=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XMIN2  TB2  T2   VSS  VSS  sky130_fd_pr__nfet_01v8 W=9 L=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XMDP2  TD2  TB2  VDD  VDD  sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMDN2  TD2  TB2  VSS  VSS  sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMIP3  TB3  T3   VDD  VDD  sky130_fd_pr__pfet_01v8 W=18 L=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XMIN3  TB3  T3   VSS  VSS  sky130_fd_pr__nfet_01v8 W=9 L=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XMDP3  TD3  TB3  VDD  VDD  sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMDN3  TD3  TB3  VSS  VSS  sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMIP4  TB4  T4   VDD  VDD  sky130_fd_pr__pfet_01v8 W=18 L=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XMIN4  TB4  T4   VSS  VSS  sky130_fd_pr__nfet_01v8 W=9 L=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XMDP4  TD4  TB4  VDD  VDD  sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMDN4  TD4  TB4  VSS  VSS  sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* TBb drives the pfet gates (low when set), TDb the nfet gates. The
+* drivers are weak on purpose: TRIM moves at the start of the amplify
+* phase, and a 1 ns edge into the 4.6 pF of T0's pfet gates dipped the
+* supply 1.7 mV and kicked the references' common mode, which the
+* residue's common-mode loop carried to the decision (0.5 mV of delta at
+* tt, 85 C, 1.89 V). Edges of 10 ns to 20 ns settle long before the
+* CMFB sample ends.
+XMIP0  TB0  T0   VDD  VDD  sky130_fd_pr__pfet_01v8 W=1.8 L=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18  $ weak, 4.6 pF of gates in 10 ns to 20 ns
+XMIN0  TB0  T0   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.9 L=0.15 ad=0.26 as=0.26 pd=2.38 ps=2.38  $ weak, 4.6 pF of gates in 10 ns to 20 ns
+XMDP0  TD0  TB0  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78  $ weak, follows TB's edge
+XMDN0  TD0  TB0  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak, follows TB's edge
+XMIP1  TB1  T1   VDD  VDD  sky130_fd_pr__pfet_01v8 W=1.8 L=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18
+XMIN1  TB1  T1   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.9 L=0.15 ad=0.26 as=0.26 pd=2.38 ps=2.38
+XMDP1  TD1  TB1  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+XMDN1  TD1  TB1  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMIP2  TB2  T2   VDD  VDD  sky130_fd_pr__pfet_01v8 W=1.8 L=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18
+XMIN2  TB2  T2   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.9 L=0.15 ad=0.26 as=0.26 pd=2.38 ps=2.38
+XMDP2  TD2  TB2  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+XMDN2  TD2  TB2  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMIP3  TB3  T3   VDD  VDD  sky130_fd_pr__pfet_01v8 W=1.8 L=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18
+XMIN3  TB3  T3   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.9 L=0.15 ad=0.26 as=0.26 pd=2.38 ps=2.38
+XMDP3  TD3  TB3  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+XMDN3  TD3  TB3  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMIP4  TB4  T4   VDD  VDD  sky130_fd_pr__pfet_01v8 W=1.8 L=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18
+XMIN4  TB4  T4   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.9 L=0.15 ad=0.26 as=0.26 pd=2.38 ps=2.38
+XMDP4  TD4  TB4  VDD  VDD  sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+XMDN4  TD4  TB4  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------
 * Tap load
