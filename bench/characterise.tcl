@@ -97,7 +97,7 @@ proc characterise::fine_ladder {trim} {
     set taps {}
     for {set m 1} {$m <= 15} {incr m} { lappend taps fp$m }
     for {set m 1} {$m <= 15} {incr m} { lappend taps fn$m }
-    return "xfine vdd 0 vrefp vrefn [join $bits] f0\n+ [join [lrange $taps 0 14]]\n+ [join [lrange $taps 15 end]] astep_ladder_fine"
+    return "xfine vdd 0 vrefp vrefn vcm [join $bits] f0\n+ [join [lrange $taps 0 14]]\n+ [join [lrange $taps 15 end]] astep_ladder_fine"
 }
 
 proc characterise::trim_sources {trim vdd} {
@@ -117,6 +117,9 @@ crefp vrefp 0 100p
 vsrcn refn_s 0 [dict get $s vrefn]
 rrefn refn_s vrefn 10
 crefn vrefn 0 100p
+vsrcm cm_s 0 [dict get $s vcm]
+rcm cm_s vcm 10
+ccm vcm 0 100p
 xbias vdd 0 nb pb astep_bias
 "
 }
@@ -183,10 +186,7 @@ proc characterise::residue_circuit {s conversions} {
     }
 
     set text "* residue stage
-[references $s]vsrcm cm_s 0 $vcm
-rcm cm_s vcm 10
-ccm vcm 0 100p
-vclk clk_s 0 pulse(0 $vdd 0 $edge $edge [expr {0.5 * $period - $edge}] $period)
+[references $s]vclk clk_s 0 pulse(0 $vdd 0 $edge $edge [expr {0.5 * $period - $edge}] $period)
 rclk clk_s clk 50
 vcal cal_s 0 pwl($pwl_cal)
 rcal cal_s cal 200

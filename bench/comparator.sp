@@ -19,13 +19,16 @@ CREFP    vrefp    0        1n
 VREFN    refn     0        {vrefn}
 RREFN    refn     vrefn    10
 CREFN    vrefn    0        1n
+VCMS     cms      0        {vcm}
+RCMS     cms      vcm      10
+CCMS     vcm      0        1n
 VHIGH    high     0        {vdd}
 
 * ---- bias --------------------------------------------------------------
 XBIAS    vdd 0 nb pb astep_bias
 
 * ---- fine ladder at TRIM = 16 ------------------------------------------
-XLAD     vdd 0 vrefp vrefn 0 0 0 0 high f0
+XLAD     vdd 0 vrefp vrefn vcm 0 0 0 0 high f0
 +        fp1 fp2 fp3 fp4 fp5 fp6 fp7 fp8 fp9 fp10 fp11 fp12 fp13 fp14 fp15
 +        fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 fn9 fn10 fn11 fn12 fn13 fn14 fn15 astep_ladder_fine
 

@@ -154,12 +154,13 @@ puts $ladder "astep fine ladder idle at $corner
 vdd vdd 0 $vdd
 vrefp vrefp 0 $vrefp
 vrefn vrefn 0 $vrefn
+vcm vcm 0 $vcm
 vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 0
-xfine vdd 0 vrefp vrefn t0 t1 t2 t3 t4 f0
+xfine vdd 0 vrefp vrefn vcm t0 t1 t2 t3 t4 f0
 + fp1 fp2 fp3 fp4 fp5 fp6 fp7 fp8 fp9 fp10 fp11 fp12 fp13 fp14 fp15
 + fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 fn9 fn10 fn11 fn12 fn13 fn14 fn15 astep_ladder_fine
 .control
@@ -178,11 +179,13 @@ for {set code 0} {$code < 32} {incr code} {
 puts $ladder "quit 0\n.endc\n.end"
 close $ladder
 
+# Notes go to their own file: written unbuffered into the log they can
+# split a record.
 set ladder_log [file join $folder ladder_idle.log]
 cd $folder
-set status [catch {exec ngspice -b ladder_idle.sp > $ladder_log 2>@1} message]
+set status [catch {exec ngspice -b ladder_idle.sp > $ladder_log 2> ladder_idle.err} message]
 cd $root
-if {$status} { error "converter: ngspice failed on the idle ladder, see $ladder_log: $message" }
+if {$status} { error "converter: ngspice failed on the idle ladder, see $ladder_log and ladder_idle.err: $message" }
 set handle [open $ladder_log]
 set text [read $handle]
 close $handle

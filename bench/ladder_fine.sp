@@ -21,6 +21,9 @@ CREFP    vrefp    0        100p
 VREFN    refn     0        {vrefn}
 RREFN    refn     vrefn    10
 CREFN    vrefn    0        100p
+VCMS     cms      0        {vcm}
+RCMS     cms      vcm      10
+CCMS     vcm      0        100p
 
 * ---- TRIM from the logic, 200 ohm drivers ------------------------------
 * Bit b of the code on VCODE, at the supply level
@@ -38,7 +41,7 @@ RT4      t4_s     t4       200
 
 * ---- ladder, bias and fine flash ---------------------------------------
 XBIAS    vdd 0 nb pb astep_bias
-XLAD     vdd 0 vrefp vrefn t0 t1 t2 t3 t4 f0
+XLAD     vdd 0 vrefp vrefn vcm t0 t1 t2 t3 t4 f0
 +        fp1 fp2 fp3 fp4 fp5 fp6 fp7 fp8 fp9 fp10 fp11 fp12 fp13 fp14 fp15
 +        fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 fn9 fn10 fn11 fn12 fn13 fn14 fn15 astep_ladder_fine
 * Residue at the common mode: OTA output and its other loads
@@ -117,12 +120,10 @@ foreach vs 1.71 1.89
     op
     let vr = v(vrefp) - v(vrefn)
     let iref = -i(vrefp)
-    * string current: 10 R_f between FP15 and FN15, 5 R_f in the centre
-    * divider, R_f the resistance of one unit
-    let ru = ((v(fp15) - v(fn15)) / 10 + vr / 5) / iref
+    * The centre divider hangs on VCM, so VREFP carries the string alone.
     let x0 = (v(fp15) - v(fn15)) / vr * 32 / 30
     let x1 = iref
-    let x2 = (v(fp15) - v(fn15)) / 10 / ru
+    let x2 = iref
     let x3 = (v(f0) - 0.9) * 1e6
     let x4 = (vr - 0.8) * 1e6
     * segments T0 T1 T2 T3 T4 (both halves), VREFP end then VREFN end

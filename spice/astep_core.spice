@@ -48,7 +48,7 @@ xcflash  VDD VSS VINP VINN K1 K2 K3 K4 K5 K6 K7 K8 K9 K10 K11 K12 K13 K14 K15 CK
 
 xres     VDD VSS VINP VINN VREFP VREFN VCM F0 P1 P1B P1A P1AB P2 P2B P2C CALI CALS
 + C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 NB PB RESP RESN astep_residue
-xfladder VDD VSS VREFP VREFN TI0 TI1 TI2 TI3 TI4 F0
+xfladder VDD VSS VREFP VREFN VCM TI0 TI1 TI2 TI3 TI4 F0
 + FP1 FP2 FP3 FP4 FP5 FP6 FP7 FP8 FP9 FP10 FP11 FP12 FP13 FP14 FP15
 + FN1 FN2 FN3 FN4 FN5 FN6 FN7 FN8 FN9 FN10 FN11 FN12 FN13 FN14 FN15 astep_ladder_fine
 xfflash  VDD VSS RESP RESN F0

@@ -7,139 +7,75 @@
 *
 * Every resistor position of the string and the end DACs holds 3
 * res_high_po in parallel, so every ratio is that of one element and the
-* string is about 20 kohm at tt. A search step then moves the string
+* string is about 20 kohm at tt. The three are one instance with m=3: the
+* kit's resistor carries its own models, and 218 instances made every
+* circuit with the ladder slow to set up. They share one mismatch draw,
+* 1.7 times the unit mismatch of three, which is still far below a trim
+* step. A search step then moves the string
 * current by at most 1.4 uA (ff_cold), 0.03 mV across the two 10 ohm
 * reference pins; four in parallel would break that at ff_cold. A centre
-* divider holds F0, which carries the CMFB capacitors Cr and the replica
-* gate, so that every tap recovers within a tenth of the 97 ns between the
-* residue's step and the decision.
+* resistor to VCM holds F0, which carries the CMFB capacitors Cr and the
+* replica gate, so that every tap recovers within a tenth of the 97 ns
+* between the residue's step and the decision.
 
-.subckt astep_ladder_fine VDD VSS VREFP VREFN T0 T1 T2 T3 T4 F0
+.subckt astep_ladder_fine VDD VSS VREFP VREFN VCM T0 T1 T2 T3 T4 F0
 + FP1 FP2 FP3 FP4 FP5 FP6 FP7 FP8 FP9 FP10 FP11 FP12 FP13 FP14 FP15
 + FN1 FN2 FN3 FN4 FN5 FN6 FN7 FN8 FN9 FN10 FN11 FN12 FN13 FN14 FN15
 
 * ----------------------------------------------------------------------
 * Thirty-unit string
 * ----------------------------------------------------------------------
-XRF1_1     FN15   FN14   VSS  sky130_fd_pr__res_high_po w=5.73 l=30  $ unit R_f, 3 x 1.76 kohm, 0.18 % each
-XRF1_2     FN15   FN14   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF1_3     FN15   FN14   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF2_1     FN14   FN13   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF2_2     FN14   FN13   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF2_3     FN14   FN13   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF3_1     FN13   FN12   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF3_2     FN13   FN12   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF3_3     FN13   FN12   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF4_1     FN12   FN11   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF4_2     FN12   FN11   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF4_3     FN12   FN11   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF5_1     FN11   FN10   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF5_2     FN11   FN10   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF5_3     FN11   FN10   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF6_1     FN10   FN9    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF6_2     FN10   FN9    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF6_3     FN10   FN9    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF7_1     FN9    FN8    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF7_2     FN9    FN8    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF7_3     FN9    FN8    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF8_1     FN8    FN7    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF8_2     FN8    FN7    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF8_3     FN8    FN7    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF9_1     FN7    FN6    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF9_2     FN7    FN6    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF9_3     FN7    FN6    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF10_1    FN6    FN5    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF10_2    FN6    FN5    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF10_3    FN6    FN5    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF11_1    FN5    FN4    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF11_2    FN5    FN4    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF11_3    FN5    FN4    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF12_1    FN4    FN3    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF12_2    FN4    FN3    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF12_3    FN4    FN3    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF13_1    FN3    FN2    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF13_2    FN3    FN2    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF13_3    FN3    FN2    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF14_1    FN2    FN1    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF14_2    FN2    FN1    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF14_3    FN2    FN1    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF15_1    FN1    F0     VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF15_2    FN1    F0     VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF15_3    FN1    F0     VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF16_1    F0     FP1    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF16_2    F0     FP1    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF16_3    F0     FP1    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF17_1    FP1    FP2    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF17_2    FP1    FP2    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF17_3    FP1    FP2    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF18_1    FP2    FP3    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF18_2    FP2    FP3    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF18_3    FP2    FP3    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF19_1    FP3    FP4    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF19_2    FP3    FP4    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF19_3    FP3    FP4    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF20_1    FP4    FP5    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF20_2    FP4    FP5    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF20_3    FP4    FP5    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF21_1    FP5    FP6    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF21_2    FP5    FP6    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF21_3    FP5    FP6    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF22_1    FP6    FP7    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF22_2    FP6    FP7    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF22_3    FP6    FP7    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF23_1    FP7    FP8    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF23_2    FP7    FP8    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF23_3    FP7    FP8    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF24_1    FP8    FP9    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF24_2    FP8    FP9    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF24_3    FP8    FP9    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF25_1    FP9    FP10   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF25_2    FP9    FP10   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF25_3    FP9    FP10   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF26_1    FP10   FP11   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF26_2    FP10   FP11   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF26_3    FP10   FP11   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF27_1    FP11   FP12   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF27_2    FP11   FP12   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF27_3    FP11   FP12   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF28_1    FP12   FP13   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF28_2    FP12   FP13   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF28_3    FP12   FP13   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF29_1    FP13   FP14   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF29_2    FP13   FP14   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF29_3    FP13   FP14   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF30_1    FP14   FP15   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF30_2    FP14   FP15   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRF30_3    FP14   FP15   VSS  sky130_fd_pr__res_high_po w=5.73 l=30
+XRF1      FN15   FN14   VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3  $ unit R_f, 3 x 1.76 kohm
+XRF2      FN14   FN13   VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRF3      FN13   FN12   VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRF4      FN12   FN11   VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRF5      FN11   FN10   VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRF6      FN10   FN9    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRF7      FN9    FN8    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRF8      FN8    FN7    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRF9      FN7    FN6    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRF10     FN6    FN5    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRF11     FN5    FN4    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRF12     FN4    FN3    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRF13     FN3    FN2    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRF14     FN2    FN1    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRF15     FN1    F0     VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRF16     F0     FP1    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRF17     FP1    FP2    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRF18     FP2    FP3    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRF19     FP3    FP4    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRF20     FP4    FP5    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRF21     FP5    FP6    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRF22     FP6    FP7    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRF23     FP7    FP8    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRF24     FP8    FP9    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRF25     FP9    FP10   VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRF26     FP10   FP11   VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRF27     FP11   FP12   VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRF28     FP12   FP13   VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRF29     FP13   FP14   VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRF30     FP14   FP15   VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
 
 * ----------------------------------------------------------------------
 * Centre divider
 * ----------------------------------------------------------------------
-* 5 R_f / 2 from each reference to F0. F0 sees about 1.5 kohm instead of
-* the string's 5 kohm, and Cr (1.8 pF while P2C is high) with it. TRIM
-* leaves the centre at the mid-reference, so the divider's current never
-* changes, and a current into F0 moves FPm and FNm alike: the thresholds
-* keep their ratios. About 90 uA at tt.
-XRCP1_1   VREFP  CP1    VSS  sky130_fd_pr__res_high_po w=5.73 l=30  $ unit R_f, two in parallel
-XRCP1_2   VREFP  CP1    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRCP2_1   CP1    CP2    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRCP2_2   CP1    CP2    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRCP3_1   CP2    CP3    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRCP3_2   CP2    CP3    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRCP4_1   CP3    CP4    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRCP4_2   CP3    CP4    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRCP5_1   CP4    F0     VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRCP5_2   CP4    F0     VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRCN1_1   VREFN  CN1    VSS  sky130_fd_pr__res_high_po w=5.73 l=30  $ unit R_f, two in parallel
-XRCN1_2   VREFN  CN1    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRCN2_1   CN1    CN2    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRCN2_2   CN1    CN2    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRCN3_1   CN2    CN3    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRCN3_2   CN2    CN3    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRCN4_1   CN3    CN4    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRCN4_2   CN3    CN4    VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRCN5_1   CN4    F0     VSS  sky130_fd_pr__res_high_po w=5.73 l=30
-XRCN5_2   CN4    F0     VSS  sky130_fd_pr__res_high_po w=5.73 l=30
+* Two chains of five elements, each two res_high_po units in parallel,
+* from VCM to F0: 4.4 kohm a chain at tt. F0 sees about 1.5 kohm instead
+* of the string's 5 kohm, with Cr (1.8 pF while P2C is high). F0 sits at the mid-reference, which VCM equals, so the divider
+* draws no current: fed from VREFP and VREFN it drew 90 uA, whose drop on
+* the reference pins shrank full scale by 0.3 % and moved the code at
+* +0.778 V by one. A current into F0 moves FPm and FNm alike, so the
+* thresholds keep their ratios.
+XRCP1     VCM    CP1    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=2  $ 1.76 kohm units, two in parallel
+XRCP2     CP1    CP2    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=2
+XRCP3     CP2    CP3    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=2
+XRCP4     CP3    CP4    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=2
+XRCP5     CP4    F0     VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=2
+XRCN1     VCM    CN1    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=2  $ 1.76 kohm units, two in parallel
+XRCN2     CN1    CN2    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=2
+XRCN3     CN2    CN3    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=2
+XRCN4     CN3    CN4    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=2
+XRCN5     CN4    F0     VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=2
 
 * ----------------------------------------------------------------------
 * End-resistor segments
@@ -156,115 +92,43 @@ XRCN5_2   CN4    F0     VSS  sky130_fd_pr__res_high_po w=5.73 l=30
 * T2, T3, T1, T4 half to give every bit the mean drive of the bits below
 * it. In plain binary order the MSB step is 20 % large at ff_cold.
 * VREFP end
-XREP1_1    VREFP  P1S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1  $ element E, 3 in parallel
-XREP1_2    VREFP  P1S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP1_3    VREFP  P1S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP2_1    P1S1   P1     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP2_2    P1S1   P1     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP2_3    P1S1   P1     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP3_1    P1     P2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP3_2    P1     P2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP3_3    P1     P2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP4_1    P1     P2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP4_2    P1     P2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP4_3    P1     P2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP5_1    P1     P2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP5_2    P1     P2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP5_3    P1     P2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP6_1    P1     P2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP6_2    P1     P2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP6_3    P1     P2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP7_1    P2     P3     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP7_2    P2     P3     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP7_3    P2     P3     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP8_1    P3     P4S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP8_2    P3     P4S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP8_3    P3     P4S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP9_1    P4S1   P4     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP9_2    P4S1   P4     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP9_3    P4S1   P4     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP10_1   P4     P5     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP10_2   P4     P5     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP10_3   P4     P5     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP11_1   P4     P5     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP11_2   P4     P5     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP11_3   P4     P5     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP12_1   P5     P6S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP12_2   P5     P6S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP12_3   P5     P6S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP13_1   P6S1   P6     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP13_2   P6S1   P6     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP13_3   P6S1   P6     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP14_1   P6     P7     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1  $ fixed 7E/2
-XREP14_2   P6     P7     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP14_3   P6     P7     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP15_1   P7     P7S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP15_2   P7     P7S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP15_3   P7     P7S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP16_1   P7S1   P7S2   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP16_2   P7S1   P7S2   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP16_3   P7S1   P7S2   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP17_1   P7S2   FP15   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP17_2   P7S2   FP15   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP17_3   P7S2   FP15   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP18_1   P7S2   FP15   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP18_2   P7S2   FP15   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREP18_3   P7S2   FP15   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
+XREP1     VREFP  P1S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3  $ element E, 3 in parallel
+XREP2     P1S1   P1     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
+XREP3     P1     P2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
+XREP4     P1     P2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
+XREP5     P1     P2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
+XREP6     P1     P2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
+XREP7     P2     P3     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
+XREP8     P3     P4S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
+XREP9     P4S1   P4     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
+XREP10    P4     P5     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
+XREP11    P4     P5     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
+XREP12    P5     P6S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
+XREP13    P6S1   P6     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
+XREP14    P6     P7     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3  $ fixed 7E/2
+XREP15    P7     P7S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
+XREP16    P7S1   P7S2   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
+XREP17    P7S2   FP15   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
+XREP18    P7S2   FP15   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
 * VREFN end
-XREN1_1    VREFN  N1S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1  $ element E, 3 in parallel
-XREN1_2    VREFN  N1S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN1_3    VREFN  N1S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN2_1    N1S1   N1     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN2_2    N1S1   N1     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN2_3    N1S1   N1     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN3_1    N1     N2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN3_2    N1     N2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN3_3    N1     N2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN4_1    N1     N2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN4_2    N1     N2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN4_3    N1     N2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN5_1    N1     N2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN5_2    N1     N2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN5_3    N1     N2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN6_1    N1     N2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN6_2    N1     N2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN6_3    N1     N2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN7_1    N2     N3     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN7_2    N2     N3     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN7_3    N2     N3     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN8_1    N3     N4S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN8_2    N3     N4S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN8_3    N3     N4S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN9_1    N4S1   N4     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN9_2    N4S1   N4     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN9_3    N4S1   N4     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN10_1   N4     N5     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN10_2   N4     N5     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN10_3   N4     N5     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN11_1   N4     N5     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN11_2   N4     N5     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN11_3   N4     N5     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN12_1   N5     N6S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN12_2   N5     N6S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN12_3   N5     N6S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN13_1   N6S1   N6     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN13_2   N6S1   N6     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN13_3   N6S1   N6     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN14_1   N6     N7     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1  $ fixed 7E/2
-XREN14_2   N6     N7     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN14_3   N6     N7     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN15_1   N7     N7S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN15_2   N7     N7S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN15_3   N7     N7S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN16_1   N7S1   N7S2   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN16_2   N7S1   N7S2   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN16_3   N7S1   N7S2   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN17_1   N7S2   FN15   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN17_2   N7S2   FN15   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN17_3   N7S2   FN15   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN18_1   N7S2   FN15   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN18_2   N7S2   FN15   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
-XREN18_3   N7S2   FN15   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1
+XREN1     VREFN  N1S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3  $ element E, 3 in parallel
+XREN2     N1S1   N1     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
+XREN3     N1     N2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
+XREN4     N1     N2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
+XREN5     N1     N2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
+XREN6     N1     N2     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
+XREN7     N2     N3     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
+XREN8     N3     N4S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
+XREN9     N4S1   N4     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
+XREN10    N4     N5     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
+XREN11    N4     N5     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
+XREN12    N5     N6S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
+XREN13    N6S1   N6     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
+XREN14    N6     N7     VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3  $ fixed 7E/2
+XREN15    N7     N7S1   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
+XREN16    N7S1   N7S2   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
+XREN17    N7S2   FN15   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
+XREN18    N7S2   FN15   VSS  sky130_fd_pr__res_high_po w=5.73 l=6.1 m=3
 * Each segment gets unit switches in proportion to its conductance, so every
 * switch is the same fraction k of its segment and the binary ratios hold
 * however the on-resistance moves over corners; a larger k shrinks every
