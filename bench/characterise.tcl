@@ -205,8 +205,8 @@ xres vdd 0 vinp vinn vrefp vrefn vcm f0 p1 p1b p1a p1ab p2 p2b p2c cal cals
 
 * fine flash load: 31 comparator inputs a side and wire
 vflash flash 0 0.5
-xloadp flash resp flash 0 sky130_fd_pr__nfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=31
-xloadn flash resn flash 0 sky130_fd_pr__nfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=31
+xloadp flash resp flash 0 sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=31
+xloadn flash resn flash 0 sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=31
 cwresp resp 0 100f
 cwresn resn 0 100f
 
@@ -377,7 +377,7 @@ proc characterise::member_wiring {member} {
     lassign $member kind i
     if {$kind eq "fine"} {
         lassign [fine_taps $i] refp refn
-        return [list f$i $refp $refn 300 1.4p 12]
+        return [list f$i $refp $refn 300 2.6p 24]
     }
     set width [expr {($i <= 2 || $i >= 14) ? 24 : 12}]
     return [list c$i k$i k[expr {16 - $i}] 200 80f $width]

@@ -33,14 +33,14 @@ XLAD     vdd 0 vrefp vrefn vcm 0 0 0 0 high f0
 +        fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 fn9 fn10 fn11 fn12 fn13 fn14 fn15 astep_ladder_fine
 
 * ---- residue source ----------------------------------------------------
-* 300 ohm stands for the OTA output in the amplify phase; 1.4 pF for the
-* other comparators, Cf and the wire.
+* 300 ohm stands for the OTA output in the amplify phase; 2.6 pF for the
+* other comparators (82 fF an input at tt), Cf and the wire.
 VRP      rp_s     0        {vcm+0.375}
 VRN      rn_s     0        {vcm-0.375}
 RRP      rp_s     resp     300
 RRN      rn_s     resn     300
-CRP      resp     0        1.4p
-CRN      resn     0        1.4p
+CRP      resp     0        2.6p
+CRN      resn     0        2.6p
 
 * ---- clock -------------------------------------------------------------
 * Rises at 10 ns and 90 ns, 40 ns high, 150 ps edges, 100 ohm driver. The
@@ -54,15 +54,19 @@ XDUT     vdd 0 resp resn fp15 fn15 ck nb q qb astep_comparator
 XLQP     ql       q        vdd      vdd      sky130_fd_pr__pfet_01v8 W=1    L=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XLQN     ql       q        0        0        sky130_fd_pr__nfet_01v8 W=0.5  L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* ---- mismatch flag ------------------------------------------------------
+VMM      mm       0        {MC_MM_SWITCH}
+
 .control
 set num_threads=1
-save q ck resp resn fp15 fn15 xdut.on xdut.op i(vdd)
+save q ck resp resn fp15 fn15 xdut.on xdut.op i(vdd) mm
 
 * threshold seen by the comparator, at rest. Vectors live in the const
 * plot, which every later plot can read.
 op
 set thrv = "$&v(fp15)"
 set thrn = "$&v(fn15)"
+set mmv = "$&v(mm)"
 destroy all
 setplot const
 let thr = $thrv - $thrn
@@ -118,5 +122,52 @@ meas tran refmax max dref from=89n to=125n
 meas tran refmin min dref from=89n to=125n
 let kick_ref_mv = max(abs(refmax - ref0), abs(refmin - ref0)) * 1e3
 echo "kick_ref_mv = $&kick_ref_mv"
+destroy all
+setplot const
+
+* decision at 0.1 mV either side of the trip point, nominal run only: three
+* more steps take the bracket to 0.04 mV, the slower side is printed
+if $mmv < 0.5
+  let n = 0
+  while n < 3
+    let mid = (lo + hi) / 2
+    let vp = vcm0 + mid / 2
+    let vn = vcm0 - mid / 2
+    alter vrp dc = $&vp
+    alter vrn dc = $&vn
+    tran 0.05n 125n 0 0.1n
+    meas tran qend find v(q) at=125n
+    set qv = "$&qend"
+    destroy all
+    setplot const
+    if $qv > 0.9
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let n = n + 1
+  end
+  let trip = (lo + hi) / 2
+  let slowest = 0
+  foreach side 1 -1
+    let vp = vcm0 + (trip + $side * 1e-4) / 2
+    let vn = vcm0 - (trip + $side * 1e-4) / 2
+    alter vrp dc = $&vp
+    alter vrn dc = $&vn
+    tran 0.05n 125n 0 0.1n
+    let dlat = abs(v(xdut.op) - v(xdut.on))
+    meas tran tck when v(ck)=0.9 rise=2
+    meas tran tq when dlat=0.9 rise=1 td=89n
+    let took = (tq - tck) * 1e9
+    set took = "$&took"
+    destroy all
+    setplot const
+    if $took > slowest
+      let slowest = $took
+    end
+  end
+  let decide_slow_ns = slowest
+  echo "decide_slow_ns = $&decide_slow_ns"
+end
 .endc
 .end

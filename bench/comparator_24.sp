@@ -33,14 +33,14 @@ XLAD     vdd 0 vrefp vrefn vcm 0 0 0 0 high f0
 +        fn1 fn2 fn3 fn4 fn5 fn6 fn7 fn8 fn9 fn10 fn11 fn12 fn13 fn14 fn15 astep_ladder_fine
 
 * ---- residue source ----------------------------------------------------
-* 300 ohm stands for the OTA output in the amplify phase; 1.4 pF for the
-* other comparators, Cf and the wire.
+* 300 ohm stands for the OTA output in the amplify phase; 2.6 pF for the
+* other comparators (82 fF an input at tt), Cf and the wire.
 VRP      rp_s     0        {vcm+0.2}
 VRN      rn_s     0        {vcm-0.2}
 RRP      rp_s     resp     300
 RRN      rn_s     resn     300
-CRP      resp     0        1.4p
-CRN      resn     0        1.4p
+CRP      resp     0        2.6p
+CRN      resn     0        2.6p
 
 * ---- clock -------------------------------------------------------------
 * Rises at 10 ns and 90 ns, 40 ns high, 150 ps edges, 100 ohm driver. The

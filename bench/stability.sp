@@ -39,8 +39,8 @@ XBIAS    vdd 0 nb pb astep_bias
 XDUT     vdd 0 inp inn vrefp vrefn vcm vcm p1 p1b p1a p1ab p2 p2b p2c low low
 +        high high high high high high high high low low low low low low low
 +        nb pb outp outn astep_residue
-XLOADP   flash    outp     flash    0        sky130_fd_pr__nfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=31
-XLOADN   flash    outn     flash    0        sky130_fd_pr__nfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=31
+XLOADP   flash    outp     flash    0        sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=31
+XLOADN   flash    outn     flash    0        sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=31
 CWIREP   outp     0        100f
 CWIREN   outn     0        100f
 

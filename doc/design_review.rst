@@ -89,12 +89,11 @@ figure not met, which stands in signoff/pending.
      - The offset of a differential-difference latch was sized as one
        pair, though all four inputs reach the decision.
      - blocks fine_offset
-     - Fine comparator inputs of 12 um2. Away from mid-scale only the
-       high-side pair conducts (F1), so the latch and its done gate add
-       more than the inputs; inputs of 24 um2 gave no gain in the deck.
+     - Fine comparator inputs of 24 um2, with the cascodes, followers and
+       latch NMOS behind them resized so that their shares stay below the
+       inputs' (CR1).
      - Covered: the comparator bench measures the outermost fine comparator
-       with 30 samples at ss_cold, ss_hot and ff_cold. Unmet and listed in
-       signoff/pending with its figures.
+       with 30 samples at ss_cold, ss_hot and ff_cold (row fine_offset).
    * - DR8
      - In the sample phase the OTA drives 1.75 pF to 2.2 pF in unity gain,
        leaving 37 deg to 48 deg at ff_cold.
@@ -283,8 +282,8 @@ figure not met, which stands in signoff/pending.
        comparators and recovers over 45 ns to 75 ns, so the common mode
        at the decisions scatters with the data.
      - blocks the common-mode limits of FC2
-     - Fixed with CR3: the fine ladder recovers within 8.3 ns, F0 held by
-       a centre divider. CMREF at VCM, a ladder of half resistance and
+     - Fixed with CR3: the fine ladder recovers within the 9.7 ns of
+       ladder_tau, F0 held by a centre divider from VCM. CMREF at VCM, a ladder of half resistance and
        50 fF tap capacitors had been tried before.
      - Covered: the rows cm_search and cm_zero at every corner.
    * - F4
@@ -325,11 +324,13 @@ figure not met, which stands in signoff/pending.
        to 19.3 mV; the offset is set behind the input quad, in the latch,
        steering cascodes, followers and done gate.
      - blocks fine_offset
-     - To come: a budget of each device group's share at ss_hot and
-       ss_cold, then the comparator resized within the window that CR2
-       now gives.
-     - The row fine_offset at ss_cold, ss_hot and ff_cold, listed in
-       signoff/pending.
+     - A budget of each device group's share at ss_hot and ss_cold (note
+       'Fine-comparator offset above 12 mV'); cascodes, followers and latch
+       NMOS of 1 um2, inputs of 24 um2, and inverters between the latch
+       and the SR latch, which took away 2.5 mV of memory.
+     - Covered: the row fine_offset at ss_cold, ss_hot and ff_cold, 30
+       samples each, and the project's row fine_decision (comparator
+       bench).
    * - CR2
      - The residue left its amplify-phase state about 5 ns after CLK rose,
        so a slower, larger latch had no time to decide.
@@ -338,17 +339,17 @@ figure not met, which stands in signoff/pending.
        the corners and crossings, from a half-period timer in the clock;
        the sample phase begins about 3 ns later and tracks for 72 ns to
        77 ns.
-     - Covered: the project's row dac_window (at least 18 ns) from the
-       clock bench at every corner. The decision time at 0.1 mV of
-       overdrive comes with the comparator redesign.
+     - Covered: the project's rows dac_window (at least 18 ns, clock
+       bench) and fine_decision (at most 6 ns at 0.1 mV, comparator
+       bench) at every corner.
    * - CR3
      - The 60 kOhm fine ladder recovered with a time constant of 40 ns to
        60 ns, so F0, FP8 and FN8 wandered by about 4 mV a cycle and moved
        the calibration point.
      - blocks cm_search, cm_zero
      - Three res_high_po a position (19.8 kOhm at tt), no tap capacitors,
-       and a centre divider of 5 R_f/2 from each reference to F0; F0 and
-       FP8 recover within 8.3 ns at every corner (F7).
+       and a centre divider from VCM to F0 of about 1.5 kOhm at tt, which
+       draws no reference current (F7).
      - Covered: the project's rows ladder_tau (fine-ladder deck) and
        tap_excursion, cm_search and cm_zero (converter) at every corner.
    * - CR4
@@ -453,6 +454,8 @@ figure not met, which stands in signoff/pending.
        still pulls RESP - RESN toward zero by up to 16 mV within 3 ns
        of CKF rising, while comparator 24 decides.
      - blocks residue_hold
-     - To come with the comparator redesign (note 'Residue pulled by the
-       fine flash while comparator 24 decides').
+     - Not fixed by the resize for CR1, which doubled the inputs: 13.6 mV
+       at tt. To come with the tails and input stage around the decision
+       (note 'Residue pulled by the fine flash while comparator 24
+       decides').
      - The row residue_hold, listed in signoff/pending.

@@ -3,6 +3,7 @@
 * ----------------------------------------------------------------------
 * Comparator i compares RESP - RESN with (i - 16) 50 mV s: FPm - FNm above
 * the middle, FNm - FPm below it, with m = |i - 16|, and F0 - F0 at i = 16.
+* Inputs of W = 24 um, L = 1 um, the cell's default, for the offset.
 
 .subckt astep_flash_fine VDD VSS RESP RESN F0
 + FP1 FP2 FP3 FP4 FP5 FP6 FP7 FP8 FP9 FP10 FP11 FP12 FP13 FP14 FP15

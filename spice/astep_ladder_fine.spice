@@ -59,23 +59,24 @@ XRF30     FP14   FP15   VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
 * ----------------------------------------------------------------------
 * Centre divider
 * ----------------------------------------------------------------------
-* Two chains of five elements, each two res_high_po units in parallel,
-* from VCM to F0: 4.4 kohm a chain at tt. F0 sees about 1.5 kohm instead
-* of the string's 5 kohm, with Cr (1.8 pF while P2C is high). F0 sits at the mid-reference, which VCM equals, so the divider
+* Two chains of five elements, each three res_high_po units in parallel,
+* from VCM to F0: 2.9 kohm a chain at tt. F0 sees about 1.1 kohm instead
+* of the string's 5 kohm, with Cr (1.8 pF while P2C is high) and the
+* fine flash's gate charge. F0 sits at the mid-reference, which VCM equals, so the divider
 * draws no current: fed from VREFP and VREFN it drew 90 uA, whose drop on
 * the reference pins shrank full scale by 0.3 % and moved the code at
 * +0.778 V by one. A current into F0 moves FPm and FNm alike, so the
 * thresholds keep their ratios.
-XRCP1     VCM    CP1    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=2  $ 1.76 kohm units, two in parallel
-XRCP2     CP1    CP2    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=2
-XRCP3     CP2    CP3    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=2
-XRCP4     CP3    CP4    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=2
-XRCP5     CP4    F0     VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=2
-XRCN1     VCM    CN1    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=2  $ 1.76 kohm units, two in parallel
-XRCN2     CN1    CN2    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=2
-XRCN3     CN2    CN3    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=2
-XRCN4     CN3    CN4    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=2
-XRCN5     CN4    F0     VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=2
+XRCP1     VCM    CP1    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3  $ 1.76 kohm units, three in parallel
+XRCP2     CP1    CP2    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRCP3     CP2    CP3    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRCP4     CP3    CP4    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRCP5     CP4    F0     VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRCN1     VCM    CN1    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3  $ 1.76 kohm units, three in parallel
+XRCN2     CN1    CN2    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRCN3     CN2    CN3    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRCN4     CN3    CN4    VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
+XRCN5     CN4    F0     VSS  sky130_fd_pr__res_high_po w=5.73 l=30 m=3
 
 * ----------------------------------------------------------------------
 * End-resistor segments

@@ -4,6 +4,6 @@
 
 Clocked periodically, comparator 5 answered with its previous decision for inputs within about 2 mV of its trip point: at +0.75 mV and +1.5 mV it said "above" after a strong "above" and "below" after a strong "below", at +3 mV "above" both times. The band was the same with periods of 16 ns, 50 ns, 100 ns and 200 ns, so it is not the recovery of the ladder taps.
 
-**Cause.** The operating point with CK low is not the state that the comparator returns to after a decision, so the first decision of a transient is not a periodic one. The source of the 2 mV memory within the latch was not found.
+**Cause.** The operating point with CK low is not the state that the comparator returns to after a decision, so the first decision of a transient is not a periodic one. The 2 mV memory came from the SR latch: its NOR gates sat on ON and OP, and their load then depended on the state that the last decision left (note 'Fine-comparator offset above 12 mV').
 
-**Fix.** The model bench bisects in one transient per circuit and throws the first decision away. The memory stays in the result as an uncertainty of about ±2 mV at the residue (0.04 LSB), which the model takes as part of the comparator offset. The comparator bench already reads the second decision of each transient.
+**Fix.** Inverters now buffer ON and OP to the SR latch; the trip point after a strong "above" and after a strong "below" differs by 0.00 mV at ss_hot, against 2.5 mV before (scratch runs on the comparator bench's circuit). The model bench still bisects in one transient per circuit and throws the first decision away. The comparator bench already reads the second decision of each transient.

@@ -4,4 +4,4 @@
 
 **Cause.** When CKF rises, X and Y of all 31 fine comparators fall through the steering cascodes, and the drains DL and DR of each input quad fall with them, fastest on the side whose input lies furthest above its reference. Their gate-drain capacitance pulls RESP and RESN, and the sum over the flash shrinks the residue. The residue sits on the OTA's 1.5 pF in closed loop, whose response takes several nanoseconds, so comparator 24 integrates on a residue that is still moving. Holding the DAC phase removed the 20 mV that the switches' opening added, not this term.
 
-**Fix.** None in this stage. The comparator's input stage and its clocked tails are redesigned next, inside the window that P2 now holds. The row residue_hold stands in signoff/pending with this figure.
+**Fix.** None yet. With the comparator resized for its offset (inputs of 24 um2, note 'Fine-comparator offset above 12 mV'), the same run gave 13.6 mV in calibration, comparator 24 deciding 3.4 ns after CLK rises. The comparator's input stage and its clocked tails are redesigned next, inside the window that P2 now holds. The row residue_hold stands in signoff/pending with this figure.
