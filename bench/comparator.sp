@@ -43,10 +43,11 @@ CRP      resp     0        2.6p
 CRN      resn     0        2.6p
 
 * ---- clock -------------------------------------------------------------
-* Rises at 10 ns and 90 ns, 40 ns high, 150 ps edges, 100 ohm driver. The
-* phases are shorter than in the converter; the decision takes 2 ns and
-* the reset 1 ns.
-VCK      ck_s     0        pulse(0 {vdd} 10n 150p 150p 40n 80n)
+* Rises at 10 ns and 50 ns, 20 ns high, 150 ps edges, 100 ohm driver. The
+* phases are shorter than in the converter; the decision takes at most
+* 5 ns, and the taps recover from the first decision over five time
+* constants before the second.
+VCK      ck_s     0        pulse(0 {vdd} 10n 150p 150p 20n 40n)
 RCK      ck_s     ck       100
 
 * ---- comparator and its load -------------------------------------------
@@ -84,8 +85,8 @@ while n < 8
   let vn = vcm0 - mid / 2
   alter vrp dc = $&vp
   alter vrn dc = $&vn
-  tran 0.05n 125n 0 0.1n
-  meas tran qend find v(q) at=125n
+  tran 0.05n 75n 0 0.1n
+  meas tran qend find v(q) at=75n
   set qv = "$&qend"
   destroy all
   setplot const
@@ -104,22 +105,22 @@ let vp = vcm0 + (hi + 0.001) / 2
 let vn = vcm0 - (hi + 0.001) / 2
 alter vrp dc = $&vp
 alter vrn dc = $&vn
-tran 0.05n 125n 0 0.1n
+tran 0.05n 75n 0 0.1n
 let dlat = abs(v(xdut.op) - v(xdut.on))
 meas tran tck when v(ck)=0.9 rise=2
-meas tran tq when dlat=0.9 rise=1 td=89n
+meas tran tq when dlat=0.9 rise=1 td=49n
 let decide_ns = (tq - tck) * 1e9
 echo "decide_ns = $&decide_ns"
 let dres = v(resp) - v(resn)
-meas tran res0 find dres at=89n
-meas tran resmax max dres from=89n to=125n
-meas tran resmin min dres from=89n to=125n
+meas tran res0 find dres at=49n
+meas tran resmax max dres from=49n to=75n
+meas tran resmin min dres from=49n to=75n
 let kick_res_mv = max(abs(resmax - res0), abs(resmin - res0)) * 1e3
 echo "kick_res_mv = $&kick_res_mv"
 let dref = v(fp15) - v(fn15)
-meas tran ref0 find dref at=89n
-meas tran refmax max dref from=89n to=125n
-meas tran refmin min dref from=89n to=125n
+meas tran ref0 find dref at=49n
+meas tran refmax max dref from=49n to=75n
+meas tran refmin min dref from=49n to=75n
 let kick_ref_mv = max(abs(refmax - ref0), abs(refmin - ref0)) * 1e3
 echo "kick_ref_mv = $&kick_ref_mv"
 destroy all
@@ -135,8 +136,8 @@ if $mmv < 0.5
     let vn = vcm0 - mid / 2
     alter vrp dc = $&vp
     alter vrn dc = $&vn
-    tran 0.05n 125n 0 0.1n
-    meas tran qend find v(q) at=125n
+    tran 0.05n 75n 0 0.1n
+    meas tran qend find v(q) at=75n
     set qv = "$&qend"
     destroy all
     setplot const
@@ -154,10 +155,10 @@ if $mmv < 0.5
     let vn = vcm0 - (trip + $side * 1e-4) / 2
     alter vrp dc = $&vp
     alter vrn dc = $&vn
-    tran 0.05n 125n 0 0.1n
+    tran 0.05n 75n 0 0.1n
     let dlat = abs(v(xdut.op) - v(xdut.on))
     meas tran tck when v(ck)=0.9 rise=2
-    meas tran tq when dlat=0.9 rise=1 td=89n
+    meas tran tq when dlat=0.9 rise=1 td=49n
     let took = (tq - tck) * 1e9
     set took = "$&took"
     destroy all

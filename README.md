@@ -23,17 +23,17 @@ The blocks are listed below, one subcircuit a file in spice/, the logic in rtl/ 
 | Block | File | Function |
 |---|---|---|
 | astep | spice/astep.spice | top level: core and logic |
-| astep_core | spice/astep_core.spice | analog converter below the logic |
-| astep_clock | spice/astep_clock.spice | non-overlapping phases, comparator clocks, CAL taken at the sampling edge |
+| astep_core | spice/astep_core.spice | analog converter below the logic; TRIM taken into five flip-flops on P2 rising |
+| astep_clock | spice/astep_clock.spice | non-overlapping phases, comparator clocks, CAL taken at the sampling edge; half-period RC timers hold the DAC phase past CLK rising and end the CMFB sample (P2C) before it |
 | astep_bias | spice/astep_bias.spice | beta-multiplier current reference with start-up |
 | astep_residue | spice/astep_residue.spice, layout/astep_residue.tcl | MIM array, input gates, DAC units, drivers, SC CMFB; drawn |
 | astep_dac_unit | spice/astep_dac_unit.spice | one DAC unit's switches and drivers, repeated as instances |
 | astep_ota | spice/astep_ota.spice | two-stage Miller OTA with switched sample-phase compensation |
 | astep_cm_replica | spice/astep_cm_replica.spice | replica of the OTA's second stage that sets NB for the CMFB |
 | astep_bootstrap | spice/astep_bootstrap.spice | holds an NMOS gate at VDD above its source |
-| astep_comparator | spice/astep_comparator.spice | differential-difference StrongARM with static tail, steering cascodes and done gate, SR latch |
+| astep_comparator | spice/astep_comparator.spice | differential-difference StrongARM with static tail, steering cascodes and done gate, SR latch behind inverters; fine inputs 24 um2 |
 | astep_flash_coarse, astep_flash_fine | spice/ | 15 and 31 comparators |
-| astep_ladder_coarse, astep_ladder_fine | spice/ | res_high_po ladders, fine one with 5-bit end trims, code 16 at a span of 0.953 |
+| astep_ladder_coarse, astep_ladder_fine | spice/ | res_high_po ladders; the fine one 20 kohm with 5-bit end trims, code 16 at a span of 0.953, and a centre divider from VCM to F0 |
 | astep_logic | rtl/astep_logic.sv | reset synchroniser, trim search, encoders, correction adder |
 | astep_frontend | model/astep_frontend.sv | real-number model of astep_core, parameters from block simulations |
 | astep_model | model/astep_model.sv | astep_frontend with astep_logic |

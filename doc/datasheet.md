@@ -39,17 +39,21 @@ The ports of the top level are given below.
 
 ## 3. Timing
 
-The input is sampled at each falling edge of CLK. The coarse decision is taken by the logic at the next rising edge, where the fine flash fires on the settled residue, and D is formed at the falling edge after that, one clock after the sample. The phases of one conversion are given below.
+The input is sampled at each falling edge of CLK. The coarse decision is taken by the logic at the next rising edge, where the fine flash fires on the settled and held residue, and D is formed at the falling edge after that, one clock after the sample. The phases of one conversion are given below.
 
 | Event | Time |
 |---|---|
-| Sample phase | CLK high |
 | Input switches open, input sampled | 0.5 ns after CLK falls |
 | Coarse comparators fire | 1 ns after CLK falls |
-| Amplify phase | from 3 ns after CLK falls |
+| Amplify phase, TRIM taken into the core's flip-flops | from 3 ns after CLK falls |
 | Residue settled to 0.2 % | within 70 ns of the amplify phase |
+| CMFB sample ends | 34 ns to 41 ns before CLK rises |
 | Fine comparators fire, COARSE taken | CLK rises |
+| DAC units, and the residue with them, held | until 21 ns to 26 ns after CLK rises |
+| Sample phase | from about 3 ns later until CLK falls, 72 ns to 77 ns |
 | D and VALID updated | next CLK fall |
+
+The clock's half-period RC timers set the end of the DAC phase and of the CMFB sample; the ranges are the clock bench's over the corners and the crossings of 'astep corner crossings'. The fine comparators decide within 6 ns at 0.1 mV of overdrive at every corner (row fine_decision), so three decisions fit in the held window.
 
 ## 4. Power-up and calibration
 
