@@ -410,8 +410,9 @@ figure not met, which stands in signoff/pending.
      - blocks dnl on a tail die
      - Every trim switch is three times as wide with the string, and its
        drivers with it; the fixed end stays 7E/2 and code 16 at s = 0.954.
-     - Covered: the project's row ladder_switch_share (at most 0.1, worst
-       0.095 at ss_cold and 1.89 V) and model_trim_inside.
+     - Covered: the project's row ladder_switch_share (at most 0.1) and
+       model_trim_inside. At the crossing ss_cold_plow, run outside CI, a
+       shorted segment keeps 0.12, listed in signoff/pending.
    * - F7
      - Found with the fine-ladder deck: no string meets both the 9.7 ns
        recovery at F0, which carries 1.8 pF of Cr, and 30 uV on the
