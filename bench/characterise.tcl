@@ -18,8 +18,10 @@ namespace eval characterise {
 
     # Clock periods before the first conversion. The clock's timers start
     # from its operating point with their slow ramps charged, so its first
-    # cycle is not a proper one: P2 ends about 17 ns after CLK falls.
-    variable lead 1
+    # cycle is not a proper one: P2 ends about 17 ns after CLK falls. The
+    # common mode then needs two more: 66 mV off at the first conversion
+    # took 127 mV off the residue of k = 0 on one die at ss_cold.
+    variable lead 3
 
     # Bisection windows and steps, V at the comparator input. The fine
     # window holds trip points up to 46 mV from their taps, so that a

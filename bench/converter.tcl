@@ -209,8 +209,18 @@ set log [file join $folder converter.log]
 set usage [file join $folder cpu.txt]
 file delete $usage
 cd $folder
-set status [catch {exec /usr/bin/time -f "%U %S" -o cpu.txt ngspice -b converter.sp > $log 2>@1} message]
+set run [open [list | /usr/bin/time -f "%U %S" -o cpu.txt ngspice -b converter.sp > $log 2>@1] w]
 cd $root
+
+# The model of this corner is characterised while the transient runs, in
+# a second ngspice process. The block figures are simulated again there,
+# and the model calibrates and converts without noise, like the transient.
+set model_settings [characterise::settings]
+dict set model_settings folder [file join $folder model]
+set model_levels [lrange $levels 0 [expr {[llength $codes] - 1}]]
+set model [model_die::agreement $model_settings $model_levels]
+
+set status [catch {close $run} message]
 if {$status} { error "converter: ngspice failed, see $log: $message" }
 
 # ngspice user plus system time, for the run-time budget
@@ -470,13 +480,7 @@ foreach {name volts} [list i(vsrcp) $vrefp i(vsrcn) $vrefn i(vsrcm) $vcm] {
 # ----------------------------------------------------------------------
 # Model of this corner on the same levels
 # ----------------------------------------------------------------------
-# The block figures are simulated again here, and the model calibrates
-# and converts without noise, like the transient.
 
-set model_settings [characterise::settings]
-dict set model_settings folder [file join $folder model]
-set model_levels [lrange $levels 0 [expr {[llength $codes] - 1}]]
-set model [model_die::agreement $model_settings $model_levels]
 set model_errors {}
 foreach model_code [dict get $model codes] result [lrange $results 0 [expr {[llength $codes] - 1}]] {
     lappend model_errors [expr {$model_code - [lindex $result 2]}]

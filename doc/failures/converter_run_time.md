@@ -19,3 +19,7 @@ In the CI run of 2026-12-24, each corner alone on its core, the bench printed 5.
 Tried and not kept: Gear integration (slower than trapezoidal), a shunt conductance on every node (no gain), and 25 or 50 Newton iterations a timepoint in place of 10 (266 s and 284 s against 274 s for the first 1.2 us at ff_cold, three runs side by side).
 
 The 4 ns step moved the residue at the search decisions by up to 3.4 mV at tt, with the same search path and codes. Device bypass made the residue of identical calibration conversions scatter by up to 5 mV and its common mode by 1 mV (ss_hot), so the bench now turns it off; the 1 ns step with bypass scattered as much. Without bypass a simulated microsecond costs about 17 % more CPU time, and the shorter reset from a 10 ns supply step makes up for it (5.2 min at tt, 7.0 min at ss_cold, 6.2 min at ss_hot, 11.2 min at ff_cold, each run beside one other ngspice run).
+
+**Again over the time-out.** With the clock's half-period timers and the resized comparator the transient at ff_cold took 28 CPU minutes (CI run of the resized comparator), and with the model's characterisation after it the bench passed the 30-minute time-out. The clock alone at ff_cold, unloaded, takes 13.7 Newton iterations a timepoint against 4.7 at tt; with the two timers' outputs replaced by ideal pulses it takes 4.8 with its loads, while an ideal comparator, ideal resistors or ideal capacitors inside the timers leave it at 7.4 to 8.5 (1 us runs, scratch decks from the CI run's cells). So the cost comes with the timers' ramps and what they drive, not with one device of theirs.
+
+**Fix for the time-out.** The bench characterises the model of its corner in a second ngspice process while the transient runs (tt: 10.4 minutes of wall time for 12.5 CPU minutes), and its time-out is 60 minutes. The timers' share of the run time is not reduced yet.
