@@ -107,15 +107,15 @@ figure not met, which stands in signoff/pending.
      - The converter bench uses KLU, device bypass and a 4 ns maximum
        step. The model bench characterises a die in one ngspice session
        and bisects the comparators in one transient a circuit; a die
-       takes 1.9 to 3.9 CPU minutes against 1.5 with KLU (note 'Model
-       bench over its CPU budget'), listed as model_cpu. The ladder fault
+       takes 2.9 to 8.9 CPU minutes against 1.5 with KLU (note 'Model
+       bench over its CPU budget'), listed as model_cpu. The converter
+       characterises its model beside its transient. The ladder fault
        aims at a row of two dies at tt.
      - Covered: the converter and model benches print their CPU time. In
-       the CI run of 2026-12-24 on commit "Datasheet, README and pending
-       from the CI run with the model fault on two dies" the longest
-       converter corner, ff_cold, took 15.5 minutes with its model run
-       against 16, and the whole CI 22.9 minutes on 8 cores against 30;
-       the README records each bench.
+       the CI run of 2026-12-25 the converter's transient at ff_cold took
+       30 CPU minutes, and the whole CI 46.3 minutes on 8 cores against
+       30, listed as ci_time: the clock's timers triple the Newton
+       iterations at ff_cold. The README records each bench.
    * - DR10
      - The trim term is one-sided and the DAC-unit term is 0.038 LSB, not
        0.02 LSB.
@@ -224,8 +224,8 @@ figure not met, which stands in signoff/pending.
      - Covered: cal_search, and the project's row trim_agreement, which
        holds the model's noiseless TRIM within one code of the
        transistors' at every corner (converter bench, trim_difference).
-       It is unmet at ss_cold (19 against 22) and listed;
-       model_agreement is met at every corner.
+       It is met at every corner, one code apart, in the CI run of
+       2026-12-25; model_agreement is met at every corner.
    * - FC6
      - The residue netlist repeated one unit sixteen times.
      - costs the layout and LVS
@@ -263,8 +263,8 @@ figure not met, which stands in signoff/pending.
      - makes the TRIM check flaky
      - The model calibrates without noise for that comparison.
      - Covered by the converter bench's model run at every corner and the
-       row trim_agreement; the TRIMs differ by 3 codes at ss_cold,
-       listed.
+       row trim_agreement, met (note 'Model TRIM three codes below the
+       transistors' at ss_cold').
    * - F2
      - Found in the first extraction: clocked wires coupled 13 fF onto the
        floating CMFB nodes CMX, SENSE and REP, which put the residue
@@ -392,8 +392,8 @@ figure not met, which stands in signoff/pending.
        CMFB samples on P2C, which ends 33.8 ns to 41.1 ns before CLK rises.
      - Covered: the project's rows dac_window and cmfb_lead (clock bench)
        and residue_hold (converter). residue_hold is missed: the fine
-       flash itself pulls the residue by up to 16 mV while comparator 24
-       decides (F11), listed in signoff/pending.
+       flash itself pulls the residue by 12.6 mV to 20.1 mV while
+       comparator 24 decides (F11), listed in signoff/pending.
    * - CR9
      - The logic moved TRIM at the sampling edge, while the array sampled
        VREFP and VREFN.
@@ -402,7 +402,7 @@ figure not met, which stands in signoff/pending.
        sampling instant.
      - Covered: the project's row reference_hold (converter), VREFP -
        VREFN at each search decision against the sampling instant, within
-       40 uV; trim_agreement.
+       40 uV; trim_agreement, met at every corner.
    * - CR10
      - A string of lower resistance with unscaled switches would leave a
        shorted segment half its resistance and pull the range off the

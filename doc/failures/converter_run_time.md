@@ -22,4 +22,4 @@ The 4 ns step moved the residue at the search decisions by up to 3.4 mV at tt, w
 
 **Again over the time-out.** With the clock's half-period timers and the resized comparator the transient at ff_cold took 28 CPU minutes (CI run of the resized comparator), and with the model's characterisation after it the bench passed the 30-minute time-out. The clock alone at ff_cold, unloaded, takes 13.7 Newton iterations a timepoint against 4.7 at tt; with the two timers' outputs replaced by ideal pulses it takes 4.8 with its loads, while an ideal comparator, ideal resistors or ideal capacitors inside the timers leave it at 7.4 to 8.5 (1 us runs, scratch decks from the CI run's cells). So the cost comes with the timers' ramps and what they drive, not with one device of theirs.
 
-**Fix for the time-out.** The bench characterises the model of its corner in a second ngspice process while the transient runs (tt: 10.4 minutes of wall time for 12.5 CPU minutes), and its time-out is 60 minutes. The timers' share of the run time is not reduced yet.
+**Fix for the time-out.** The bench characterises the model of its corner in a second ngspice process while the transient runs (tt: 10.4 minutes of wall time for 12.5 CPU minutes), and its time-out is 60 minutes. In the CI run of 2026-12-25 the bench at ff_cold took 30 CPU minutes in its transient and 10.3 in its model, 34.8 minutes of wall time beside the other runs. The timers' share of the run time is not reduced yet; CI took 46.3 minutes, listed as ci_time.

@@ -12,4 +12,4 @@
 
 **Second fix.** The residue and comparator circuits run on KLU. On the residue transient of ff_cold, sample 1, run alone, it took 172 s against 273 s, with readings within 30 µV; on one comparator circuit it saved 12 %. Looser current and voltage tolerances, a higher iteration limit, device bypass and gear integration did not shorten the run (1.2 µs of it, one run each). The residue stage at ff and 27 °C needs 4.4 iterations a timepoint against 9.6 at ff_cold, so the count follows the cold fast corner and not a setting. A maximum step of 0.5 ns in the comparator circuits in place of 0.25 ns moved trip points by up to 7 mV and was dropped.
 
-**Open.** Run alone with KLU, a die takes 1.7 to 2.5 CPU minutes at tt and 3.4 to 3.9 at ff_cold (`signoff sim signoff/astep.toml model --corner tt,ff_cold --samples 2`), of which about 0.4 minutes is the noise circuit, which solves its operating point five times by gmin stepping. The budget of 1.5 minutes is not met; it stands in signoff/pending as model_cpu. In the CI run of 2026-12-24 a die took 1.9 to 3.9 CPU minutes, and CI ended in 22.9 minutes.
+**Open.** Run alone with KLU, a die took 1.7 to 2.5 CPU minutes at tt and 3.4 to 3.9 at ff_cold before the clock's half-period timers (`signoff sim signoff/astep.toml model --corner tt,ff_cold --samples 2`), of which about 0.4 minutes is the noise circuit, which solves its operating point five times by gmin stepping. With the timers, the resized comparator and three clock periods before the first conversion, a die took 2.9 to 4.7 CPU minutes at tt, ss_cold and ss_hot and 8.0 to 8.9 at ff_cold in the CI run of 2026-12-25: the clock alone at ff_cold takes 13.7 Newton iterations a timepoint against 4.7 at tt (note 'Converter run over its CPU budget'). The budget of 1.5 minutes is not met; it stands in signoff/pending as model_cpu.
