@@ -20,6 +20,6 @@ Tried and not kept: Gear integration (slower than trapezoidal), a shunt conducta
 
 The 4 ns step moved the residue at the search decisions by up to 3.4 mV at tt, with the same search path and codes. Device bypass made the residue of identical calibration conversions scatter by up to 5 mV and its common mode by 1 mV (ss_hot), so the bench now turns it off; the 1 ns step with bypass scattered as much. Without bypass a simulated microsecond costs about 17 % more CPU time, and the shorter reset from a 10 ns supply step makes up for it (5.2 min at tt, 7.0 min at ss_cold, 6.2 min at ss_hot, 11.2 min at ff_cold, each run beside one other ngspice run).
 
-**Again over the time-out.** With the clock's half-period timers and the resized comparator the transient at ff_cold took 28 CPU minutes (CI run of the resized comparator), and with the model's characterisation after it the bench passed the 30-minute time-out. The clock alone at ff_cold, unloaded, takes 13.7 Newton iterations a timepoint against 4.7 at tt; with the two timers' outputs replaced by ideal pulses it takes 4.8 with its loads, while an ideal comparator, ideal resistors or ideal capacitors inside the timers leave it at 7.4 to 8.5 (1 us runs, scratch decks from the CI run's cells). So the cost comes with the timers' ramps and what they drive, not with one device of theirs.
+**Again over the time-out.** With the clock's half-period timers and the resized comparator the transient at ff_cold took 28 CPU minutes (CI run of the resized comparator), and with the model's characterisation after it the bench passed the 30-minute time-out. The clock alone at ff_cold, unloaded, takes 13.7 Newton iterations a timepoint against 4.7 at tt; with the two timers' outputs replaced by ideal pulses it takes 4.8 with its loads, while an ideal comparator, ideal resistors or ideal capacitors inside the timers leave it at 7.4 to 8.5 (1 us runs, scratch decks from the CI run's cells). So the cost comes with the timers' ramps and what they drive, not with one device of theirs. Counted in 20 ns windows of the clock alone with its loads at ff_cold, the windows in which a timer's output switches take 300 to 860 iterations (13 to 18 a timepoint) and a quiet window 15; ideal timers (an ideal comparator, resistors, capacitors and switches) with their outputs on the logic cost as much, the same ideal timers with their outputs left open and ideal pulses driving the logic do not, and 10 fF or 30 fF more on the comparator's output node changed nothing (scratch decks, one run each).
 
 **Fix for the time-out.** The bench characterises the model of its corner in a second ngspice process while the transient runs (tt: 10.4 minutes of wall time for 12.5 CPU minutes), and its time-out is 60 minutes. In the CI run of 2026-12-25 the bench at ff_cold took 30 CPU minutes in its transient and 10.3 in its model, 34.8 minutes of wall time beside the other runs. The timers' share of the run time is not reduced yet; CI took 46.3 minutes, listed as ci_time.
