@@ -59,18 +59,18 @@ The model then calibrates itself with noise and converts a ramp of 64 samples a 
 
 ## 4. Results
 
-The table below gives the range over six dies (samples 1 to 6) at each corner, from the CI run of 2026-12-24 on commit "Merge noise; pending as rows: TRIM agreement and common mode at decision…", on the extracted residue stage and the schematic comparators and ladders, with KLU, the ±48 mV fine window and the noise circuit. CPU is the whole die under the load of CI. The TRIM without noise equals the code that the die's gain, calibration residue and threshold-24 readings call for on every die.
+The table below gives the range over six dies (samples 1 to 6) at each corner, from the CI run of 2026-12-25 on commit "Model residue circuit runs three periods before its first conversion", on the extracted residue stage and the schematic comparators (resized fine comparator) and ladders, with KLU, the ±48 mV fine window and the noise circuit. CPU is the whole die under the load of CI. The TRIM without noise equals the code that the die's gain, calibration residue and threshold-24 readings call for on every die.
 
 | Corner | DNL (LSB) | DNL without noise (LSB) | SNDR (dB) | TRIM | TRIM without noise | CPU a die (min) |
 |---|---|---|---|---|---|---|
-| tt | 0.17 to 0.41 | 0.14 to 0.34 | 48.78 to 49.48 | 10 to 16 | 11 to 16 | 2.12 to 2.53 |
-| ss_cold | 0.25 to 0.45 | 0.19 to 0.33 | 49.06 to 49.52 | 15 to 18 | 14 to 20 | 2.48 to 2.68 |
-| ss_hot | 0.24 to 0.42 | 0.22 to 0.36 | 48.92 to 49.35 | 12 to 16 | 13 to 17 | 2.40 to 3.05 |
-| ff_cold | 0.28 to 0.45 | 0.22 to 0.44 | 48.44 to 49.30 | 7 to 18 | 8 to 19 | 3.94 to 4.78 |
+| tt | 0.19 to 0.39 | 0.11 to 0.27 | 49.01 to 49.66 | 10 to 20 | 11 to 20 | 3.69 to 4.32 |
+| ss_cold | 0.16 to 0.38 | 0.11 to 0.27 | 49.11 to 49.76 | 15 to 24 | 15 to 24 | 3.40 to 4.68 |
+| ss_hot | 0.17 to 0.38 | 0.11 to 0.30 | 49.16 to 49.70 | 11 to 20 | 13 to 22 | 2.91 to 3.62 |
+| ff_cold | 0.19 to 0.41 | 0.11 to 0.27 | 48.94 to 49.66 | 10 to 16 | 10 to 18 | 8.02 to 8.94 |
 
-Before KLU and the wider window, ff_cold sample 5 gave 0.77 LSB with comparator 24 read at +10.9 mV; the same die now reads −2.6 mV and gives 0.28 LSB (note 'Comparator offsets of the model uncertain by a few mV').
+In the CI run before, with one clock period ahead of the first conversion, ss_cold sample 3 gave 1.21 LSB and 34.9 dB: its common mode had not settled at the conversion of k = 0 (note 'Model's coarse count 0 taken from the clock's first cycle').
 
-The worst codes sit where a coarse boundary lands, and each die prints the terms of that code. The noisy search ends up to 3 codes from its noiseless result (ss_cold, sample 2: 15 against 18), because the residue noise at a search decision is about 3 mV rms against a trim step of 1.25 mV; with the offset of comparator 24, which calibration takes into the span, the span term reaches 0.42 LSB (ff_cold, sample 4). The offset term reaches 0.39 LSB (ss_hot, sample 3), where the boundary lands between fine comparators other than 24 and 9.
+The worst codes sit where a coarse boundary lands, and each die prints the terms of that code. The noisy search ends up to 3 codes from its noiseless result (ss_cold and ss_hot, sample 2: 15 against 18), because the residue noise at a search decision is about 3 mV rms against a trim step of 1.25 mV; the span term reaches 0.35 LSB (ss_hot, sample 5). The offset term reaches 0.39 LSB on sample 3 at every corner (0.38 to 0.39 LSB), where the boundary lands between fine comparators other than 24 and 9.
 
 The noise circuit gave the figures below, mV rms at the input, from `signoff sim signoff/astep.toml model --corner tt --samples 2` and the same at ff_cold. The noise bench's figures on the stage without mismatch, from `signoff sim signoff/astep.toml noise --corner tt,ff_cold`, stand beside them; noise_ota is the sample and amplify terms in quadrature.
 
@@ -87,17 +87,17 @@ Mismatch moves the held OTA noise by up to 2 %. The same commands on the bench a
 
 The common mode of the residue less F0 in calibration is within 0.11 mV of its value at +0.4 V of residue on every die, and lies between -3.4 mV and +0.6 mV.
 
-The converter bench runs the model of its corner without noise on its eight levels. The table below compares it with the transistors.
+The converter bench runs the model of its corner without noise on its eight levels. The table below compares it with the transistors in the same CI run.
 
 | Corner | model_error_lsb | Model TRIM | Transistor TRIM |
 |---|---|---|---|
-| tt | 0 | 16 | 16 |
-| ss_cold | 0 | 19 | 22 |
-| ss_hot | 0 | 17 | 18 |
-| ff_cold | 0 | 14 | 15 |
+| tt | 0 | 16 | 15 |
+| ss_cold | 0 | 19 | 20 |
+| ss_hot | 0 | 18 | 17 |
+| ff_cold | 0 | 14 | 13 |
 
-At ss_cold the TRIM differs by 3 codes, because the model bisects comparator 24 on a ladder loaded by eight comparators and not by the whole flash (note 'Model TRIM three codes below the transistors' at ss_cold').
+The TRIMs are one code apart at every corner; the 3 codes at ss_cold of the runs before closed with the held residue, the TRIM latch and the stiffer fine ladder (note 'Model TRIM three codes below the transistors' at ss_cold').
 
 ## 5. Limits
 
-A comparator decision within a few mV of its trip point follows the decisions before it, so each bisected trip point is uncertain by about ±3 mV, and one comparator 24 read 9 mV off a monotonic sweep of the same circuit (notes 'Fine comparator decisions depend on the one before' and 'Comparator offsets of the model uncertain by a few mV'). For the same reason the shift with common mode, the difference of two bisections, is uncertain by about ±0.4 mV a mV, and some outer comparators read up to 3.2 mV a mV where a single pair gives 2. The unit charges come from one reading a count, so a unit's error includes the residue noise of the simulator, about 0.3 mV at the residue.
+Before the SR latch was buffered, a comparator decision within a few mV of its trip point followed the decisions before it, so each bisected trip point was uncertain by about ±3 mV, and one comparator 24 read 9 mV off a monotonic sweep of the same circuit (notes 'Fine comparator decisions depend on the one before' and 'Comparator offsets of the model uncertain by a few mV'). The comparator bench's circuit now shows no such memory (0.00 mV at ss_hot); the model's own circuits were not checked against a monotonic sweep again. For the same reason, in the runs before, the shift with common mode, the difference of two bisections, is uncertain by about ±0.4 mV a mV, and some outer comparators read up to 3.2 mV a mV where a single pair gives 2. The unit charges come from one reading a count, so a unit's error includes the residue noise of the simulator, about 0.3 mV at the residue.
