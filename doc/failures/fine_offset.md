@@ -26,4 +26,4 @@
 
 **Cause.** Only the high-side pair of the quad conducts at the outermost threshold, so each input device's share is twice its threshold spread. Behind the quad, the steering cascodes and dump followers (1 x 0.15 um) and the latch NMOS (1 x 0.3 um) each added about as much as the quad, and more at ss_hot, where the integration on X and Y gives less gain before the latch takes over. Doubling the input area alone (attempt 3) could not show through them. The SR latch's NOR gates sat on ON and OP, whose load then depended on the last decision: the trip point moved by 2.5 mV between a preceding "above" and "below" at ss_hot, and by 1.1 mV to 1.2 mV in the mean.
 
-**Fix.** Attempt 5. The steering cascodes and dump followers are 2 x 0.5 um, the latch NMOS 2 x 0.5 um and the weak pull-downs 1 x 1 um, which take their shares below the quad's; the inputs are 24 um2; X and Y carry 5 fF instead of 13 fF, so the decision stays as fast. Inverters buffer ON and OP to the SR latch, which takes the memory to 0.00 mV and the mean offset to -0.05 mV (scratch runs at ss_hot). The decision at 0.1 mV either side of the trip point takes 4.99 ns at ss_cold, 3.69 ns at ss_hot, 2.62 ns at ff_cold and 3.08 ns at tt (comparator bench, nominal, same CI run), inside the 6 ns that the held residue allows (row fine_decision). Each input adds 82 fF at tt against 42 fF before; the residue, noise and stability benches carry the doubled flash load.
+**Fix.** Attempt 5. The steering cascodes and dump followers are 2 x 0.5 um, the latch NMOS 2 x 0.5 um and the weak pull-downs 1 x 1 um, which take their shares below the quad's; the inputs are 24 um2; X and Y carry 5 fF instead of 13 fF, so the decision stays as fast. Inverters buffer ON and OP to the SR latch, which takes the memory to 0.00 mV and the mean offset to -0.05 mV (scratch runs at ss_hot). The decision at 0.1 mV either side of the trip point takes 4.99 ns at ss_cold, 3.69 ns at ss_hot, 2.62 ns at ff_cold and 3.08 ns at tt (comparator bench, nominal, same CI run), inside the 6 ns that the held residue allows (row fine_decision). Each input adds 82 fF at tt against 42 fF before; the residue, noise and stability benches carry the doubled flash load. The model's characterisation held its own copy of the fine comparators' width (12 um) and of their load on the residue (1.4 pF); it was found by reading bench/characterise.tcl before the CI run and brought to 24 um and 2.6 pF. The fine ladder then recovered too slowly (note 'Fine ladder too slow under the resized flash').
